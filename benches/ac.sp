@@ -1,0 +1,23 @@
+* lsa10 closed-loop response from the shunt voltage to out, at 0 mV and 60 mV
+.include ../cells/spice/lsa10.spice
+.include ../cells/spice/lsa10_amp.spice
+.include fixture.inc
+
+vsup vsupply 0 {vdd}
+iload 0 sensep dc 0 ac 1
+
+xdut sensep 0 vref ibias out vdd 0 lsa10
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Divide by the sensed voltage: the shunt's own inductive rise must not count as bandwidth.
+foreach load 0 3
+  alter iload dc = $load
+  ac dec 40 10 1g
+  let h = v(out)/v(sensep)
+  wrdata ac_{$load}.txt h
+end
+.endc
+.end

@@ -1,0 +1,29 @@
+* lsa10 dc transfer: gain, offset and headroom margins
+.include ../cells/spice/lsa10.spice
+.include ../cells/spice/lsa10_amp.spice
+.include fixture.inc
+
+vsup vsupply 0 {vdd}
+iload 0 sensep dc 0
+
+xdut sensep 0 vref ibias out vdd 0 lsa10
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* margins at idle
+op
+let v_ps = v(xdut.xamp.xs1.ps)
+let v_n1 = v(xdut.xamp.n1)
+let v_s2 = v(xdut.xamp.xs2.s2)
+print v_ps v_n1 v_s2 > margins.txt
+
+* 0 to 70 mV shunt voltage
+dc iload 0 3.5 0.05
+let shunt = v(sensep)
+let vout = v(out)
+let vrefv = v(vref)
+wrdata dc.txt shunt vout vrefv
+.endc
+.end

@@ -1,0 +1,27 @@
+* lsa10 input-referred noise at 100 kHz, resistor network included
+.include ../cells/spice/lsa10.spice
+.include ../cells/spice/lsa10_amp.spice
+
+vsup vsupply 0 {vdd}
+rsup vsupply vdd 0.1
+ibench vdd ibias 10u
+ribench vdd ibias 10meg
+vrefsrc vrefs 0 0.1
+rref vrefs vref 10
+cadc out 0 5p
+
+* The load current source carries no ac current, so sensep follows vsig exactly.
+iload 0 sensep dc 0
+rshunt sensep shunt_l 20m
+lshunt shunt_l shunt_v 1n
+vsig shunt_v 0 dc 0 ac 1
+
+xdut sensep 0 vref ibias out vdd 0 lsa10
+
+.control
+noise v(out) vsig lin 1 100k 100k
+setplot noise1
+let en_nv = inoise_spectrum*1e9
+print en_nv
+.endc
+.end

@@ -1,0 +1,20 @@
+* lsa10 settling of the 0.6 V output step, rising and falling
+.include ../cells/spice/lsa10.spice
+.include ../cells/spice/lsa10_amp.spice
+.include fixture.inc
+
+vsup vsupply 0 {vdd}
+* 0 to 3 A and back, 50 ns edges
+iload 0 sensep pwl(0 0 4u 0 4.05u 3 11u 3 11.05u 0)
+
+xdut sensep 0 vref ibias out vdd 0 lsa10
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2n 18u
+let n2 = v(xdut.xamp.n2)
+let vout = v(out)
+wrdata step.txt vout n2
+.endc
+.end

@@ -1,0 +1,17 @@
+* lsa10_amp: three-stage NMCF amplifier
+.subckt lsa10_amp inp inn out vbp vbn vdd vss
+xs1 inp inn n1 n1d vbp vdd vss lsa10_stage1
+xs2 n1 n1d n2 vbn vdd vss lsa10_stage2
+xout n1 n2 out vdd vss lsa10_output
+
+* Miller capacitors, bottom plates on out so that their substrate parasitic sits on a driven node.
+* Cm1 = 1.25 pF and Cm2 = 0.90 pF from sizing/nmcf_record.toml, at 1.5 fF/um2 and 40 aF/um of edge.
+XCM1 n1 out cap_cmim w=28.8e-6 l=28.8e-6 m=1
+XCM2 n2 out cap_cmim w=24.4e-6 l=24.4e-6 m=1
+
+* wire estimates until the block is drawn
+XCW1 n1 vss cparasitic c=20f
+XCW2 n1d vss cparasitic c=10f
+XCW3 n2 vss cparasitic c=20f
+XCW4 out vss cparasitic c=50f
+.ends lsa10_amp

@@ -1,0 +1,437 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lsa10 import measure
+from lsa10.measure import MeasureError, NotSettled
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "measure"
+
+LN1000 = math.log(1000)
+FOUR_UT_27C_MV = 4 * 1.380649e-23 * 300.15 / 1.602176634e-19 * 1e3
+
+
+def decades(low, high, per_decade=40):
+    return np.logspace(low, high, int((high - low) * per_decade) + 1)
+
+
+def loop(pm_deg, crossing=True):
+    return dict(pm_deg=pm_deg, gm_db=20.0, fc_hz=2e6, gm_bound=False, crossing=crossing)
+
+
+@pytest.fixture
+def cases(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+
+
+def cli(capsys, *argv):
+    code = measure.main([str(arg) for arg in argv])
+    captured = capsys.readouterr()
+    figures = []
+    for line in captured.out.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, line
+        figures.append((name, float(value)))
+    return code, figures, captured.err
+
+
+# ac
+
+def test_bandwidth_one_pole():
+    freq = decades(3, 9)
+    assert measure.bandwidth(freq, 10 / (1 + 1j * freq / 2e6)) == pytest.approx(2e6, rel=0.01)
+
+
+def two_pole_corner(p1, p2):
+    a, b = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2
+    return math.sqrt((-b + math.sqrt(b * b + 4 * a)) / (2 * a))
+
+
+def test_bandwidth_two_pole():
+    freq = decades(3, 9)
+    h = 10 / ((1 + 1j * freq / 3e6) * (1 + 1j * freq / 5e6))
+    assert measure.bandwidth(freq, h) == pytest.approx(two_pole_corner(3e6, 5e6), rel=0.01)
+
+
+def test_bandwidth_no_fall_raises():
+    freq = decades(3, 8)
+    with pytest.raises(MeasureError):
+        measure.bandwidth(freq, 10 / (1 + 1j * freq / 1e9))
+
+
+def test_bandwidth_excludes_shunt_zero():
+    freq = decades(3, 9)
+    amplifier = 10 / ((1 + 1j * freq / 1e6) * (1 + 1j * freq / 2e7))
+    sense = 1e-3 * (1 + 1j * freq / 1.2e6)
+    out = amplifier * sense
+
+    # out referred to its own low-frequency value hides the slow amplifier
+    assert measure.bandwidth(freq, out / out[0]) > 1.5e6
+
+    bw = measure.bandwidth(freq, out / sense)
+    assert bw == pytest.approx(two_pole_corner(1e6, 2e7), rel=0.01)
+    assert bw < 1.5e6
+
+
+# loop
+
+def test_loop_one_pole():
+    freq = decades(1, 9)
+    figures = measure.loop_figures(freq, 1000 / (1 + 1j * freq / 1e3))
+    assert figures["crossing"]
+    assert figures["fc_hz"] == pytest.approx(1e6, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(90.06, abs=0.5)
+    assert figures["gm_bound"]
+    assert figures["gm_db"] == pytest.approx(20 * math.log10(1e9 / 1e3 / 1000), abs=0.01)
+
+
+def test_closed_loop_bandwidth_from_loop_gain():
+    freq = decades(1, 9)
+    assert measure.closed_loop_bandwidth(freq, 1000 / (1 + 1j * freq / 1e3)) == pytest.approx(1.001e6, rel=0.01)
+    # a second pole at 3 MHz peaks the closed loop and moves its corner out
+    two = 1000 / ((1 + 1j * freq / 1e3) * (1 + 1j * freq / 3e6))
+    wide = measure.closed_loop_bandwidth(freq, two)
+    closed = np.abs(two / (1 + two))
+    assert np.interp(wide, freq, closed) == pytest.approx(closed[0] / math.sqrt(2), rel=0.01)
+    assert wide > 1.2e6
+
+
+def test_loop_phase_past_minus_180_stays_negative():
+    freq = decades(1, 7)
+    figures = measure.loop_figures(freq, 1e4 / (1 + 1j * freq / 1e3) ** 3)
+    x = math.sqrt(1e4 ** (2 / 3) - 1)
+    assert figures["pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.5)
+    assert figures["pm_deg"] < -80
+
+
+def test_loop_below_unity_has_no_crossing():
+    freq = decades(1, 9)
+    figures = measure.loop_figures(freq, 0.5 / (1 + 1j * freq / 1e3))
+    assert not figures["crossing"]
+    assert figures["pm_deg"] == 0
+    assert figures["fc_hz"] == 0
+
+
+def test_loop_last_crossing_wins():
+    def gain(f):
+        return 1e3 * (1 + 1j * f / 2e6) ** 2 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 2e7) ** 2)
+
+    freq = decades(1, 9)
+    assert np.count_nonzero(np.diff(np.abs(gain(freq)) > 1)) == 3
+
+    low, high = 3e7, 1e9
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
+    assert measure.loop_figures(freq, gain(freq))["fc_hz"] == pytest.approx(low, rel=0.01)
+
+
+def test_loop_gain_margin_three_pole():
+    freq = decades(3, 9, 100)
+    figures = measure.loop_figures(freq, 4 / (1 + 1j * freq / 1e6) ** 3)
+    assert not figures["gm_bound"]
+    assert figures["gm_db"] == pytest.approx(20 * math.log10(8 / 4), abs=0.05)
+    x = math.sqrt(4 ** (2 / 3) - 1)
+    assert figures["pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.2)
+
+
+def test_loop_wrong_sign_raises():
+    freq = decades(1, 9)
+    with pytest.raises(MeasureError):
+        measure.loop_figures(freq, -1000 / (1 + 1j * freq / 1e3))
+
+
+# step
+
+TAU = 100e-9
+TIME = np.arange(0, 7e-6, 2e-9)
+
+
+def rise(t0, tau):
+    return np.where(TIME < t0, 0.0, 0.6 * (1 - np.exp(-np.clip(TIME - t0, 0, None) / tau)))
+
+
+def test_settling_rising():
+    settle = measure.settling(TIME, 0.1 + rise(0.5e-6, TAU), 0.5e-6, 3.5e-6, 0.6e-3)
+    assert settle == pytest.approx(TAU * LN1000, rel=0.02)
+
+
+def test_settling_falling():
+    settle = measure.settling(TIME, 0.7 - rise(0.5e-6, TAU), 0.5e-6, 3.5e-6, 0.6e-3)
+    assert settle == pytest.approx(TAU * LN1000, rel=0.02)
+
+
+def test_settling_ringing_raises():
+    ringing = 0.1 + rise(0.5e-6, TAU) + 2e-3 * np.sin(2 * np.pi * 5e6 * TIME)
+    with pytest.raises(NotSettled) as caught:
+        measure.settling(TIME, ringing, 0.5e-6, 3.5e-6, 0.6e-3)
+    assert caught.value.window == pytest.approx(3e-6)
+
+
+@pytest.mark.parametrize("first, second", [(100e-9, 200e-9), (200e-9, 100e-9)])
+def test_settling_two_edges_in_order(first, second):
+    wave = 0.1 + rise(0.5e-6, first) - rise(3.5e-6, second)
+    settles = [measure.settling(TIME, wave, edge, stop, 0.6e-3)
+               for edge, stop in [(0.5e-6, 3.5e-6), (3.5e-6, 6.5e-6)]]
+    assert settles == pytest.approx([first * LN1000, second * LN1000], rel=0.02)
+
+
+# sense
+
+def sense_run(rise_gain, fall_gain, offset=0.0, shunt_step=50e-3):
+    time = np.arange(0, 5.5e-6, 1e-9)
+    up = np.where(time < 0.5e-6, 0.0, 1 - np.exp(-np.clip(time - 0.5e-6, 0, None) / 100e-9))
+    down = np.where(time < 3.5e-6, 0.0, 1 - np.exp(-np.clip(time - 3.5e-6, 0, None) / 100e-9))
+    shunt = 5e-3 + shunt_step * (up - down)
+    out = offset + 0.15 + shunt_step * (rise_gain * up - fall_gain * down)
+    return time, out, shunt
+
+
+def edge_gains(time, out, shunt):
+    return [measure.edge_gain(time, out, shunt, 0.5e-6, (0.2e-6, 0.45e-6)),
+            measure.edge_gain(time, out, shunt, 3.5e-6, (3.0e-6, 3.45e-6), after=1.5e-6)]
+
+
+def test_edge_gain_ten():
+    assert edge_gains(*sense_run(10, 10)) == pytest.approx([10, 10], abs=1e-3)
+
+
+@pytest.mark.parametrize("rise_gain, fall_gain", [(9.9, 10.1), (10.1, 9.9)])
+def test_edge_gain_in_edge_order(rise_gain, fall_gain):
+    assert edge_gains(*sense_run(rise_gain, fall_gain)) == pytest.approx(
+        [rise_gain, fall_gain], abs=1e-3)
+
+
+def test_edge_gain_ignores_output_offset():
+    assert edge_gains(*sense_run(9.9, 10.1, offset=20e-3)) == pytest.approx([9.9, 10.1], abs=1e-3)
+
+
+def test_edge_gain_without_shunt_step_raises():
+    with pytest.raises(MeasureError):
+        edge_gains(*sense_run(10, 10, shunt_step=0.0))
+
+
+# dc
+
+@pytest.mark.parametrize("offset", [2e-3, -2e-3])
+def test_dc_offset_sign(offset):
+    shunt = np.arange(0, 71e-3, 2.5e-3)
+    out = np.clip(0.1 + 10 * (shunt + offset), 0.125, 0.75)
+    figures = measure.dc_figures(shunt, out, 0.1)
+    assert figures["gain_vv"] == pytest.approx(10, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(offset * 1e3, abs=1e-6)
+
+
+def test_dc_too_few_points_raises():
+    shunt = np.array([0, 10e-3, 20e-3, 30e-3, 70e-3])
+    with pytest.raises(MeasureError):
+        measure.dc_figures(shunt, 0.1 + 10 * shunt, 0.1)
+
+
+def test_margins_at_27c():
+    assert FOUR_UT_27C_MV == pytest.approx(103.46, abs=0.01)
+    figures = measure.margins({"v_ps": 0.45, "V_N1": 0.25, "v_s2": 0.3}, 27)
+    assert figures["pair_margin_mv"] == pytest.approx(200 - 103.46, abs=0.01)
+    assert figures["tail_margin_mv"] == pytest.approx(300 - 103.46, abs=0.01)
+
+
+# mismatch
+
+def test_mismatch_pass_takes_lowest_margin():
+    assert measure.mismatch_figures(4, [loop(50), loop(46)]) == dict(ok=1, offset_mv=4, pm_deg=46)
+
+
+@pytest.mark.parametrize("offset", [6, -6])
+def test_mismatch_offset_fails(offset):
+    assert measure.mismatch_figures(offset, [loop(50), loop(46)])["ok"] == 0
+
+
+@pytest.mark.parametrize("margins", [(44, 60), (60, 44)])
+def test_mismatch_low_margin_fails(margins):
+    figures = measure.mismatch_figures(1, [loop(pm) for pm in margins])
+    assert figures["ok"] == 0
+    assert figures["pm_deg"] == 44
+
+
+def test_mismatch_no_crossing_fails():
+    freq = decades(1, 9)
+    flat = measure.loop_figures(freq, 0.5 / (1 + 1j * freq / 1e3))
+    figures = measure.mismatch_figures(1, [loop(60), flat])
+    assert (figures["ok"], figures["pm_deg"]) == (0, 0)
+
+
+# file readers
+
+@pytest.mark.parametrize("name", ["nothere.txt", "empty.txt", "bad_row_length.txt",
+                                  "bad_field.txt", "bad_nan.txt", "no_header.txt"])
+def test_read_wrdata_bad_files_raise(name):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / name)
+
+
+def test_read_wrdata_missing_column_raises():
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / "ac_pole_2mhz.txt")["vout"]
+
+
+def test_read_wrdata_complex_pair():
+    waves = measure.read_wrdata(CASES / "ac_pole_2mhz.txt")
+    assert list(waves) == ["frequency", "h"]
+    assert not np.iscomplexobj(waves["frequency"])
+    assert np.iscomplexobj(waves["h"])
+    assert waves["h"][0] == pytest.approx(9.99999750 - 4.99999875e-3j)
+
+
+def test_read_values():
+    assert measure.read_values(CASES / "op_27c.txt") == dict(v_ps=0.45, v_n1=0.25, v_s2=0.3)
+    with pytest.raises(MeasureError):
+        measure.read_values(CASES / "op_duplicate.txt")
+
+
+# command line
+
+def test_cli_ac_in_file_order(cases, capsys):
+    code, figures, _ = cli(capsys, "ac", "ac_pole_2mhz.txt", "ac_pole_1mhz.txt")
+    assert code == 0
+    assert [name for name, _ in figures] == ["bw_mhz", "bw_mhz"]
+    assert [value for _, value in figures] == pytest.approx([2, 1], rel=0.01)
+
+
+def test_cli_failure_prints_nothing(cases, capsys):
+    code, figures, err = cli(capsys, "ac", "ac_pole_2mhz.txt", "ac_flat.txt")
+    assert code != 0
+    assert figures == []
+    assert len(err.splitlines()) == 1
+
+
+def test_cli_loop(cases, capsys):
+    code, figures, _ = cli(capsys, "loop", "loop_one_pole.txt", "loop_three_pole.txt",
+                           "loop_below_unity.txt")
+    assert code == 0
+    names = ["pm_deg", "gm_db", "fc_mhz", "gm_bound", "crossing"]
+    assert [name for name, _ in figures] == names + ["bwt_mhz"] + names + ["bwt_mhz"] + names
+    one, three, below = (dict(figures[i:j]) for i, j in ((0, 6), (6, 12), (12, 17)))
+    assert (one["pm_deg"], one["fc_mhz"]) == pytest.approx((90.06, 1.0), rel=0.01)
+    assert one["bwt_mhz"] == pytest.approx(1.001, rel=0.01)
+    assert (one["gm_bound"], one["crossing"]) == (1, 1)
+    assert three["gm_db"] == pytest.approx(6.02, abs=0.1)
+    assert three["pm_deg"] == pytest.approx(27.17, abs=0.2)
+    assert (three["gm_bound"], three["crossing"]) == (0, 1)
+    assert (below["pm_deg"], below["fc_mhz"], below["crossing"]) == (0, 0, 0)
+
+
+@pytest.mark.parametrize("name, taus", [("step_fast_slow.txt", (0.1, 0.2)),
+                                        ("step_slow_fast.txt", (0.2, 0.1))])
+def test_cli_step_in_edge_order(cases, capsys, name, taus):
+    code, figures, _ = cli(capsys, "step", name, "--column", "out", "--edges", "0.5e-6,3.5e-6",
+                           "--stops", "3.5e-6,6.5e-6", "--band", "0.6e-3")
+    assert code == 0
+    assert [name for name, _ in figures] == ["settle_us", "settled"] * 2
+    expected = [taus[0] * LN1000, 1, taus[1] * LN1000, 1]
+    assert [value for _, value in figures] == pytest.approx(expected, rel=0.02)
+
+
+def test_cli_step_not_settled(cases, capsys):
+    code, figures, _ = cli(capsys, "step", "step_fast_slow.txt", "--edges", "0.5e-6,3.5e-6",
+                           "--stops", "0.8e-6,6.5e-6", "--band", "0.6e-3")
+    assert code == 0
+    assert figures == [("settle_us", pytest.approx(0.3)), ("settled", 0),
+                       ("settle_us", pytest.approx(0.2 * LN1000, rel=0.02)), ("settled", 1)]
+
+
+@pytest.mark.parametrize("name, gains", [("sense_gain_9v9_10v1.txt", [9.9, 10.1]),
+                                         ("sense_gain_10v1_9v9.txt", [10.1, 9.9])])
+def test_cli_sense_in_edge_order(cases, capsys, name, gains):
+    code, figures, _ = cli(capsys, "sense", name, "--out", "out", "--shunt", "shunt",
+                           "--edges", "0.5e-6,3.5e-6",
+                           "--before", "0.2e-6:0.45e-6,3.0e-6:3.45e-6", "--after", "1.5e-6")
+    assert code == 0
+    assert figures == [("gain_vv", pytest.approx(gains[0], abs=1e-3)),
+                       ("gain_vv", pytest.approx(gains[1], abs=1e-3))]
+
+
+def test_cli_dc(cases, capsys):
+    code, figures, _ = cli(capsys, "dc", "dc_offset_plus_2mv.txt", "dc_offset_minus_2mv.txt",
+                           "--shunt", "shunt", "--out", "out", "--vref-column", "vref")
+    assert code == 0
+    assert figures == [("gain_vv", pytest.approx(10)), ("offset_mv", pytest.approx(2)),
+                       ("gain_vv", pytest.approx(10)), ("offset_mv", pytest.approx(-2))]
+
+
+def test_cli_margins_temperature(cases, capsys, monkeypatch):
+    assert cli(capsys, "margins", "op_27c.txt")[0] != 0
+
+    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+    assert cli(capsys, "margins", "op_27c.txt")[0] != 0
+
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    code, figures, _ = cli(capsys, "margins", "op_27c.txt")
+    assert code == 0
+    assert figures == [("pair_margin_mv", pytest.approx(96.54, abs=0.01)),
+                       ("tail_margin_mv", pytest.approx(196.54, abs=0.01))]
+
+    code, figures, _ = cli(capsys, "margins", "op_27c.txt", "--temp", "127")
+    assert figures[0] == ("pair_margin_mv", pytest.approx(200 - FOUR_UT_27C_MV * 400.15 / 300.15))
+
+    assert cli(capsys, "margins", "op_duplicate.txt")[0] != 0
+
+
+@pytest.mark.parametrize("loops", [("loop_two_pole.txt", "loop_three_pole.txt"),
+                                   ("loop_three_pole.txt", "loop_two_pole.txt")])
+def test_cli_mismatch_lowest_margin(cases, capsys, loops):
+    code, figures, _ = cli(capsys, "mismatch", "--offset-file", "offset_4mv.txt", *loops)
+    assert code == 0
+    assert figures == [("ok", 0), ("offset_mv", 4), ("pm_deg", pytest.approx(27.17, abs=0.2))]
+
+
+def test_cli_mismatch(cases, capsys):
+    code, figures, _ = cli(capsys, "mismatch", "--offset-file", "offset_4mv.txt",
+                           "loop_one_pole.txt", "loop_two_pole.txt")
+    assert code == 0
+    assert figures == [("ok", 1), ("offset_mv", 4), ("pm_deg", pytest.approx(51.9, abs=0.2))]
+
+    _, figures, _ = cli(capsys, "mismatch", "--offset-file", "offset_minus_6mv.txt",
+                        "loop_one_pole.txt", "loop_two_pole.txt")
+    assert figures[:2] == [("ok", 0), ("offset_mv", -6)]
+
+    _, figures, _ = cli(capsys, "mismatch", "--offset-file", "offset_4mv.txt",
+                        "loop_one_pole.txt", "loop_below_unity.txt")
+    assert figures == [("ok", 0), ("offset_mv", 4), ("pm_deg", 0)]
+
+
+def test_cli_folder_choice(capsys, monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cli(capsys, "ac", "ac_pole_2mhz.txt")[0] != 0
+    assert cli(capsys, "ac", "ac_pole_2mhz.txt", "--dir", CASES)[0] == 0
+
+    monkeypatch.delenv("SIGNOFF_DIR")
+    monkeypatch.chdir(CASES)
+    assert cli(capsys, "ac", "ac_pole_2mhz.txt")[0] == 0
+
+
+def run_module(*argv):
+    env = dict(os.environ, SIGNOFF_DIR=str(CASES), OPENBLAS_NUM_THREADS="1")
+    return subprocess.run([sys.executable, "-m", "lsa10.measure", *argv], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_module_end_to_end():
+    result = run_module("ac", "ac_pole_1mhz.txt", "ac_pole_2mhz.txt")
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["bw_mhz", "bw_mhz"]
+    assert [float(line.split(" = ")[1]) for line in lines] == pytest.approx([1, 2], rel=0.01)
+
+
+def test_module_missing_file_fails():
+    result = run_module("ac", "nothere.txt")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
