@@ -295,6 +295,16 @@ def test_read_values():
         measure.read_values(CASES / "op_duplicate.txt")
 
 
+def test_cases_match_their_generator(tmp_path):
+    env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
+    subprocess.run([sys.executable, CASES / "make_cases.py", tmp_path], env=env,
+                   check=True, timeout=60)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written == sorted(path.name for path in CASES.glob("*.txt"))
+    for name in written:
+        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+
+
 # command line
 
 def test_cli_ac_in_file_order(cases, capsys):

@@ -27,11 +27,12 @@ C {lab_pin.sym} 580 -230 0 1 {name=l7 lab=vbp}
 C {lab_pin.sym} 540 -200 0 0 {name=l8 lab=vbn}
 C {lab_pin.sym} 580 -170 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 580 -200 0 1 {name=l10 lab=vss}
-T {same as MB1, so the PMOS diode also gets 10 uA} 620 -260 0 0 0.2 0.2 {}
+T {same as MB1; its drain sits near 0.6 V against the diode's 0.22 V,
+and in weak inversion that copies about 14 uA into the PMOS diode} 620 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -440 0 0 {name=MB3 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -410 0 1 {name=l11 lab=vbp}
 C {lab_pin.sym} 540 -440 0 0 {name=l12 lab=vbp}
 C {lab_pin.sym} 580 -470 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 580 -440 0 1 {name=l14 lab=vdd}
-T {one 10 um finger, the unit of the 40 uA stage-1 tail;
+T {one 10 um finger, the unit of the stage-1 tail;
 L = 2 um for output resistance and matching} 620 -500 0 0 0.2 0.2 {}

@@ -15,12 +15,12 @@ C {lab_pin.sym} 320 -350 0 1 {name=l1 lab=out}
 C {lab_pin.sym} 280 -380 0 0 {name=l2 lab=n2}
 C {lab_pin.sym} 320 -410 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 320 -380 0 1 {name=l4 lab=vdd}
-T {nine 4 um fingers against the one of M8 in stage 2: 36 uA at idle,
-the same as MN, so the loop absorbs no systematic offset} 360 -440 0 0 0.2 0.2 {}
+T {nine 4 um fingers against the one of M8 in stage 2: 37 uA at idle
+with n2 at the mirror's own level, so the loop absorbs no systematic offset} 360 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MN l=4u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l5 lab=out}
 C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=n1}
 C {lab_pin.sym} 320 -170 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 320 -200 0 1 {name=l8 lab=vss}
-T {seven 8 um fingers against the four of M3: 35 uA set by ratio, because stage 2 holds n1 at n1d.
-It shares M3's length, so its gate voltage and Vdsat follow M3; at the 0.1 V idle output it is in triode} 360 -260 0 0 0.2 0.2 {}
+T {seven 4 um fingers against the four of M3: a 1.75 copy of M3 in saturation, because stage 2 holds n1 at n1d.
+It shares M3's length, so its gate voltage and Vdsat follow M3; at the 0.1 V idle output it is in triode and sinks MP's 37 uA} 360 -260 0 0 0.2 0.2 {}

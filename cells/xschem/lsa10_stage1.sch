@@ -17,7 +17,7 @@ C {lab_pin.sym} 480 -590 0 1 {name=l1 lab=ps}
 C {lab_pin.sym} 440 -620 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 480 -650 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 480 -620 0 1 {name=l4 lab=vdd}
-T {tail: four 10 um fingers against MB3's one, 40 uA} 520 -680 0 0 0.2 0.2 {}
+T {tail: four 10 um fingers against MB3's one, about 55 uA at typical} 520 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -420 0 0 {name=M1 l=2u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -390 0 1 {name=l5 lab=n1d}
 C {lab_pin.sym} 280 -420 0 0 {name=l6 lab=inn}
@@ -40,6 +40,6 @@ C {lab_pin.sym} 640 -230 0 1 {name=l17 lab=n1}
 C {lab_pin.sym} 600 -200 0 0 {name=l18 lab=n1d}
 C {lab_pin.sym} 640 -170 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 640 -200 0 1 {name=l20 lab=vss}
-T {mirror: 64 um2 each, larger than the pair because gm3 is above gm1.
-Sets n1 near 0.27 V at 20 uA: low enough for the pair's drain margin,
-high enough for the stage-2 pair and tail; 8 um fingers, the unit of MN} 680 -260 0 0 0.2 0.2 {}
+T {mirror: 64 um2 each in strong inversion, so gm3 stays below gm1 for offset and noise.
+Sets n1 near 0.40 V at 28 uA: low enough for the pair's drain margin,
+high enough for the stage-2 pair and tail; 4 um fingers, the unit of MN} 680 -260 0 0 0.2 0.2 {}

@@ -1,0 +1,140 @@
+lsa10 design review
+===================
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan,
+and a second time later from the same two documents. Each finding below has a failing case, the fix
+that went into the design, and the testbench, test or run that covers it. "Covered" means that the
+run or test exists in this revision and was run. Every figure here is from the schematic unless it
+says otherwise.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A loop testbench that instantiates ``lsa10`` and probes its ``out`` port breaks no loop,
+       because the feedback tap lies inside the cell. T is 0 and every stability row fails.
+     - blocks phase margin, gain margin, mismatch yield
+     - ``benches/loop.sp`` and ``benches/mismatch.sp`` build their own top from ``lsa10_bias``,
+       ``lsa10_amp`` and ``lsa10_rnet``, with the probe between the amplifier output and the node
+       shared by the network and the load.
+     - Covered. ``tests/test_netlists.py`` shows that both tops have the connections of ``lsa10``
+       once the probe is shorted, and that a crossed pair of nets is seen. At typical the
+       bandwidth of T/(1+T) from the loop testbench is 3.280 MHz and 5.050 MHz against 3.279 MHz
+       and 5.048 MHz from the ac testbench (``bwt_mhz`` and ``bw_mhz``), well within 5 %.
+   * - R2
+     - n1 carries about 1 pF of gates, not 0.1 pF, so a closed-form Cm1 leaves too little phase
+       margin.
+     - blocks phase margin
+     - The sizing reads the gate and drain capacitances at n1, n1d, n2 and out from a typical
+       operating point at idle and sizes Cm1 and Cm2 on the three-node loop.
+     - Covered. ``sizing/nmcf_record.toml`` holds c_n1 = 1.13 pF. One loop run at typical with
+       1 pF added on n1 (the typical loop deck with the n1 wire estimate raised from 20 fF to
+       1.02 pF, run by hand) gave 70.7° and 65.8° of phase margin at idle and 60 mV, against 73.9°
+       and 69.9° without it. The sizing model gives 65.5° for the same case.
+   * - R3
+     - At idle the output is at 0.1 V, where the output NMOS is in triode. gmf2 and the loop gain
+       fall, and idle is the monitor's commonest state.
+     - blocks phase margin together with R2
+     - ac, loop and mismatch run at 0 mV and at 60 mV, and the sizing takes its values at idle.
+     - Covered. The loop testbench runs at both points at every corner. At ss_hot the phase
+       margin is 80.3° at idle and 73.2° at 60 mV, at ff_cold 71.9° and 67.4°.
+   * - R4
+     - gm2 of 50 µS is not a weak-inversion figure. With the real gm2 Cm2 grows, and stage-2 slew
+       sets part of the settling.
+     - costs settling margin
+     - gm2 is taken from the operating point (0.116 mS at typical). The settling budget is slew
+       plus linear settling.
+     - Covered. The step testbench prints both edges and saves n2. At ss_hot it settles in
+       0.34 µs and 0.57 µs.
+   * - R5
+     - Crossover and closed-loop bandwidth are different numbers, so a model that reports the
+       crossover as bandwidth misses the model row.
+     - blocks model bandwidth
+     - The sizing reports crossover (2.67 MHz) and closed-loop bandwidth (4.22 MHz) apart. The
+       model will evaluate the three-node network.
+     - Comes with the model. The model row is pending.
+   * - R6
+     - The mirror cannot have gm below half of gm1 with n1 near 0.35 V and the output NMOS copying
+       M3.
+     - costs offset margin
+     - The rule was dropped. The mirror is larger than the pair (64 µm² against 96 µm², in a
+       stronger inversion), and the offset budget counts both.
+     - Covered. offset_sigma at typical is 0.89 mV over 40 samples. The typical operating point
+       of the sizing gives gm3/gm1 = 0.254 mS / 0.277 mS = 0.92.
+   * - R7
+     - The strong-inversion headroom test overstates the pair margin, and the chain is tightest
+       hot, worst at sf_hot.
+     - costs margin, may break the pair at sf_hot
+     - pair_margin_mv and tail_margin_mv use node voltages and 4 Ut at the run's temperature.
+       The crossing runs take sf and fs at both ends of the temperature range at 1.08 V.
+     - Covered. The dc testbench prints both margins at every corner (lowest 50.5 mV pair margin
+       at ss_hot, 66.6 mV tail margin at ss_cold). The crossing runs give 11.3 mV of pair margin
+       at sf_hot, positive but thin.
+   * - R8
+     - A mismatch sample with no 0 dB crossing voids the run, and a phase read through a wrapped
+       angle past -180° passes.
+     - blocks mismatch yield
+     - A missing crossing prints ok = 0 and pm_deg = 0. The phase is unwrapped from DC.
+     - Covered. ``tests/test_measure.py`` has known-answer loops with one pole, with no crossing
+       and with the phase past -180° before the crossing.
+   * - R9
+     - A one-point sense ratio is 0/0 after the falling edge and carries 11 times the offset.
+     - blocks sense and sense_typical
+     - sense.gain_vv is the change of out over the change of the shunt voltage between the
+       settled level before each edge and the level 1.5 µs after it.
+     - Covered. The typical sense deck run by hand with vref at 0.105 V gave 9.9883 on both edges
+       against 9.9876 at 0.1 V.
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Driven by a load current, out rises with the shunt's inductive zero at 3.2 MHz, so an ac
+       response normalised to out alone can show 1.6 MHz for an amplifier with a 1.3 MHz pole.
+     - could pass a missed bandwidth row
+     - The ac testbench divides out by the sensed voltage V(sensep) - V(sensen) and takes the
+       -3 dB point against the low-frequency value. The model's reference run must use the same
+       definition.
+     - Covered for the ac testbench, which was written that way. The model's reference run comes
+       with the model.
+   * - S2
+     - The output NMOS shares M3's gate voltage and length, so widening it cannot bring it into
+       saturation at the 0.1 V idle output. A hand estimate put the cost at about 20° of phase
+       margin at ss_hot with 0.05 V at the output.
+     - could cost phase margin at hot idle
+     - The saturation assumption was dropped. ``make sizing`` checks the recorded Cm1 and Cm2 on
+       operating points at ss_hot with the output at 0.1 V and at 0.05 V (a shunt of -5 mV), where
+       the triode conductance and the lower gmf2 are read from the devices.
+     - Covered. ``sizing/nmcf_checks.toml`` gives 78.2° at ss_hot idle and 80.4° at 0.05 V with
+       gmf2 down from 0.26 mS to 0.08 mS, so the predicted loss did not appear in the model. The
+       transistor loop at ss_hot idle gives 80.3°. The case held for the plan (the device is in
+       triode at idle), but not its cost.
+   * - S3
+     - The crossing runs of the plan leave out fast and hot at low supply, and slow MOS with bcs
+       passives and fast MOS with wcs passives, because the locked corners pair them one way only.
+     - could hide a headroom or stability break
+     - ``crossings/lsa10.toml`` adds ff at 125 °C and 1.08 V, ss with bcs passives and ff with wcs
+       passives at both temperature ends, and sf and fs at both ends at 1.08 V. ``make crossings``
+       runs dc and loop at each.
+     - Covered. ``crossings/results.txt`` holds every run. Each dc and loop row is met, with
+       37.1 mV of pair margin at ff, 125 °C and 1.08 V. The same runs found the loop's closed-loop
+       bandwidth at sf_hot idle at 1.26 MHz, which the ac testbench confirmed (1.259 MHz). It is
+       listed in ``signoff/pending``.
