@@ -9,6 +9,7 @@ iload 0 sensep dc 0
 xdut sensep 0 vref ibias out vdd 0 lsa10
 
 .control
+save i(vsup) v(vsupply)
 tran 10n 20u
 let psupply = -i(vsup)*v(vsupply)
 meas tran psupply_avg avg psupply from=10u to=20u

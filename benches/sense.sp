@@ -12,6 +12,7 @@ xdut sensep 0 vref ibias out vdd 0 lsa10
 .control
 set wr_singlescale
 set wr_vecnames
+save v(out) v(sensep) v(vdd)
 tran 5n 58u uic
 let vout = v(out)
 let shunt = v(sensep)

@@ -12,6 +12,7 @@ xdut sensep 0 vref ibias out vdd 0 lsa10
 .control
 set wr_singlescale
 set wr_vecnames
+save v(out) v(xdut.xamp.n2)
 tran 2n 18u
 let n2 = v(xdut.xamp.n2)
 let vout = v(out)

@@ -2,7 +2,8 @@ lsa10 design notes
 ==================
 
 These are the design failures met while building the first cut, each with its cause and its fix.
-Figures are from the schematic at the typical corner unless a note says otherwise.
+Figures are from the schematic at the typical corner unless a note says otherwise. They come from
+``signoff sim`` runs of the testbench named, or from the sizing operating point (``make sizing``).
 
 Stage-2 tail bias left floating
 -------------------------------
