@@ -254,6 +254,12 @@ def loop_figures(freq, t):
                 gm_bound=gm_bound, crossing=crossing)
 
 
+def closed_loop_bandwidth(freq, t):
+    """The -3 dB point of T/(1 + T), the shape that the ac testbench should show."""
+    freq, t = _sweep(freq, t, "loop gain")
+    return bandwidth(freq, t / (1 + t))
+
+
 # step
 
 def settling(time, v, t_edge, t_stop, band):
@@ -407,12 +413,6 @@ def _run_ac(args):
 def _loop_from(name, args):
     waves = read_wrdata(_resolve(name, args.dir))
     return loop_figures(waves["frequency"], waves[args.column])
-
-
-def closed_loop_bandwidth(freq, t):
-    """The -3 dB point of T/(1 + T), the shape that the ac bench should show."""
-    freq, t = _sweep(freq, t, "loop gain")
-    return bandwidth(freq, t / (1 + t))
 
 
 def _run_loop(args):
