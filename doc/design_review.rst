@@ -66,8 +66,8 @@ Findings of the first review
      - The mirror cannot have gm below half of gm1 with n1 near 0.35 V and the output NMOS copying
        M3.
      - costs offset margin
-     - The rule was dropped. The mirror is larger than the pair (64 µm² against 96 µm², in a
-       stronger inversion), and the offset budget counts both.
+     - The rule was dropped. The mirror devices are 64 µm² each in strong inversion, the pair
+       devices 96 µm², and the offset budget counts both.
      - Covered. offset_sigma at typical is 0.89 mV over 40 samples. The typical operating point
        of the sizing gives gm3/gm1 = 0.254 mS / 0.277 mS = 0.92.
    * - R7
