@@ -8,13 +8,25 @@ import numpy as np
 from lsa10.measure import read_wrdata
 
 
-def sense_plot(data, target):
+def _two_panels():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    return plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
+
+
+def _finish(figure, axes, title, target):
+    axes[0].set_title(title, fontsize=10)
+    for axis in axes:
+        axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def sense_plot(data, target):
     time_us = data["time"] * 1e6
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
+    figure, (top, bottom) = _two_panels()
     top.plot(time_us, data["supply"], color="tab:gray", label="vdd")
     top.plot(time_us, data["vout"], color="tab:blue", label="out")
     top.set_ylabel("V")
@@ -22,19 +34,11 @@ def sense_plot(data, target):
     bottom.plot(time_us, data["shunt"] * 1e3, color="tab:red")
     bottom.set_ylabel("shunt (mV)")
     bottom.set_xlabel("time (us)")
-    top.set_title("lsa10 sense testbench, typical corner, schematic", fontsize=10)
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
+    _finish(figure, (top, bottom), "lsa10 sense testbench, typical corner, schematic", target)
 
 
 def loop_plot(loops, target):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
+    figure, (top, bottom) = _two_panels()
     for label, data in loops:
         freq, t = data["frequency"], data["t"]
         top.semilogx(freq, 20 * np.log10(np.abs(t)), label=label)
@@ -47,11 +51,7 @@ def loop_plot(loops, target):
     top.set_ylim(-60, 80)
     bottom.set_ylim(-360, 30)
     top.legend(fontsize=8)
-    top.set_title("lsa10 loop gain, typical corner, schematic", fontsize=10)
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(target)
+    _finish(figure, (top, bottom), "lsa10 loop gain, typical corner, schematic", target)
 
 
 def main(argv=None):
