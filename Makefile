@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/lsa10.toml
 PYTHON ?= python3
 
-.PHONY: all netlists test signoff setup sense plots sizing crossings clean
+.PHONY: all netlists layout rules test signoff setup sense plots sizing crossings clean
 
 all: netlists
 
@@ -22,6 +22,17 @@ build/netlist/%.spice: cells/xschem/%.sch
 
 cells/xschem/lsa10_rnet.sch: cells/xschem/lsa10_rnet.py
 	$(PYTHON) $< $@
+
+# Layout of the drawn amplifier, headless Magic with the kit's setup
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/lsa10_amp.gds
+
+build/layout/lsa10_amp.gds: layout/lsa10_amp.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lsa10_amp.tcl < /dev/null > magic.log 2>&1
+	@test -s $@ || { echo "layout: no GDS, see $(@D)/magic.log"; exit 1; }
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

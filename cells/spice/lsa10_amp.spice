@@ -9,9 +9,4 @@ xout n1 n2 out vdd vss lsa10_output
 XCM1 n1 out cap_cmim w=28.8e-6 l=28.8e-6 m=1
 XCM2 n2 out cap_cmim w=24.4e-6 l=24.4e-6 m=1
 
-* wire estimates until the block is drawn
-XCW1 n1 vss cparasitic c=20f
-XCW2 n1d vss cparasitic c=10f
-XCW3 n2 vss cparasitic c=20f
-XCW4 out vss cparasitic c=50f
 .ends lsa10_amp
