@@ -34,7 +34,11 @@ build/layout/lsa10_amp.gds: layout/lsa10_amp.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lsa10_amp.tcl < /dev/null > magic.log 2>&1
 	@test -s $@ || { echo "layout: no GDS, see $(@D)/magic.log"; exit 1; }
 
-test: netlists
+# LU.b and wide-metal spacing, measured by our own script beside the kit's DRC
+rules: layout
+	$(PYTHON) -m lsa10.layout_rules build/layout/lsa10_amp.gds --cell lsa10_amp
+
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists

@@ -1,12 +1,15 @@
 * lsa10 dc transfer: gain, offset and headroom margins
-.include ../cells/spice/lsa10.spice
 .include ../cells/spice/lsa10_amp.spice
 .include fixture.inc
 
 vsup vsupply 0 {vdd}
 iload 0 sensep dc 0
 
-xdut sensep 0 vref ibias out vdd 0 lsa10
+* The top is built from the blocks, as in lsa10, because signoff renames a probe into the
+* extracted amplifier only where this deck instantiates it.
+xbias ibias vbp vbn vdd 0 lsa10_bias
+xamp inp inn out vbp vbn vdd 0 lsa10_amp
+xrnet sensep 0 vref out inp inn 0 lsa10_rnet
 
 .control
 set wr_singlescale
@@ -14,9 +17,9 @@ set wr_vecnames
 
 * margins at idle
 op
-let v_ps = v(xdut.xamp.xs1.ps)
-let v_n1 = v(xdut.xamp.n1)
-let v_s2 = v(xdut.xamp.xs2.s2)
+let v_ps = v(xamp.xs1.ps)
+let v_n1 = v(xamp.n1)
+let v_s2 = v(xamp.xs2.s2)
 print v_ps v_n1 v_s2 > margins.txt
 
 * 0 to 70 mV shunt voltage

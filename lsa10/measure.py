@@ -17,6 +17,7 @@ FIT_POINTS = 5
 MIN_SHUNT_STEP = 1e-3
 OFFSET_LIMIT_MV = 5.0
 PM_LIMIT_DEG = 45.0
+LOOP_GAIN_HZ = 10.0
 
 # A loop gain that starts near +-180 deg was taken with the wrong sign, and
 # its phase margin would come out near 360 deg and pass.
@@ -250,8 +251,13 @@ def loop_figures(freq, t):
         gm_db = -gain_db[-1]
         gm_bound = True
 
+    # low-frequency loop gain, None where the sweep does not hold 10 Hz
+    t10_db = None
+    if freq[0] <= LOOP_GAIN_HZ * (1 + 1e-9) and freq[-1] >= LOOP_GAIN_HZ:
+        t10_db = float(np.interp(np.log10(LOOP_GAIN_HZ), np.log10(freq), gain_db))
+
     return dict(pm_deg=float(pm_deg), gm_db=float(gm_db), fc_hz=float(fc_hz),
-                gm_bound=gm_bound, crossing=crossing)
+                gm_bound=gm_bound, crossing=crossing, t10_db=t10_db)
 
 
 def closed_loop_bandwidth(freq, t):
@@ -420,9 +426,11 @@ def _run_loop(args):
     for name in args.files:
         waves = read_wrdata(_resolve(name, args.dir))
         loop = loop_figures(waves["frequency"], waves[args.column])
+        if loop["t10_db"] is None:
+            raise MeasureError(f"{name}: the sweep does not reach down to {LOOP_GAIN_HZ:g} Hz")
         lines += [("pm_deg", loop["pm_deg"]), ("gm_db", loop["gm_db"]),
                   ("fc_mhz", loop["fc_hz"] / 1e6), ("gm_bound", int(loop["gm_bound"])),
-                  ("crossing", int(loop["crossing"]))]
+                  ("crossing", int(loop["crossing"])), ("t10_db", loop["t10_db"])]
         if loop["crossing"]:
             lines.append(("bwt_mhz", closed_loop_bandwidth(waves["frequency"], waves[args.column]) / 1e6))
     return lines

@@ -92,6 +92,20 @@ def test_loop_one_pole():
     assert figures["gm_db"] == pytest.approx(20 * math.log10(1e9 / 1e3 / 1000), abs=0.01)
 
 
+def test_loop_gain_at_10_hz():
+    freq = decades(1, 9)
+    # a pole at 10 Hz takes 3 dB off the 60 dB of the loop there
+    figures = measure.loop_figures(freq, 1000 / (1 + 1j * freq / 10))
+    assert figures["t10_db"] == pytest.approx(56.99, abs=0.01)
+    figures = measure.loop_figures(freq, 2000 / (1 + 1j * freq / 1e3))
+    assert figures["t10_db"] == pytest.approx(66.02, abs=0.01)
+
+
+def test_loop_gain_sweep_must_reach_10_hz():
+    freq = decades(2, 9)
+    assert measure.loop_figures(freq, 1000 / (1 + 1j * freq / 1e3))["t10_db"] is None
+
+
 def test_closed_loop_bandwidth_from_loop_gain():
     freq = decades(1, 9)
     assert measure.closed_loop_bandwidth(freq, 1000 / (1 + 1j * freq / 1e3)) == pytest.approx(1.001e6, rel=0.01)
@@ -325,9 +339,12 @@ def test_cli_loop(cases, capsys):
     code, figures, _ = cli(capsys, "loop", "loop_one_pole.txt", "loop_three_pole.txt",
                            "loop_below_unity.txt")
     assert code == 0
-    names = ["pm_deg", "gm_db", "fc_mhz", "gm_bound", "crossing"]
+    names = ["pm_deg", "gm_db", "fc_mhz", "gm_bound", "crossing", "t10_db"]
     assert [name for name, _ in figures] == names + ["bwt_mhz"] + names + ["bwt_mhz"] + names
-    one, three, below = (dict(figures[i:j]) for i, j in ((0, 6), (6, 12), (12, 17)))
+    one, three, below = (dict(figures[i:j]) for i, j in ((0, 7), (7, 14), (14, 20)))
+    assert one["t10_db"] == pytest.approx(60.0, abs=0.01)
+    assert three["t10_db"] == pytest.approx(12.04, abs=0.01)
+    assert below["t10_db"] == pytest.approx(-6.02, abs=0.01)
     assert (one["pm_deg"], one["fc_mhz"]) == pytest.approx((90.06, 1.0), rel=0.01)
     assert one["bwt_mhz"] == pytest.approx(1.001, rel=0.01)
     assert (one["gm_bound"], one["crossing"]) == (1, 1)
@@ -335,6 +352,13 @@ def test_cli_loop(cases, capsys):
     assert three["pm_deg"] == pytest.approx(27.17, abs=0.2)
     assert (three["gm_bound"], three["crossing"]) == (0, 1)
     assert (below["pm_deg"], below["fc_mhz"], below["crossing"]) == (0, 0, 0)
+
+
+def test_cli_loop_fails_without_10_hz(cases, capsys):
+    code, figures, err = cli(capsys, "loop", "loop_from_100hz.txt")
+    assert code != 0
+    assert figures == []
+    assert "10 Hz" in err
 
 
 @pytest.mark.parametrize("name, taus", [("step_fast_slow.txt", (0.1, 0.2)),

@@ -61,9 +61,10 @@ def deck_connections(deck):
     blocks = [(cell, nets) for cell, nets in instances(lines) if cell in BLOCKS]
 
     # the probe is a 0 V source from the amplifier output to the network node; merge its two ends
-    probe = next(line.split() for line in lines if line.lower().startswith("vprobe"))
-    driven, network = probe[1].lower(), probe[2].lower()
-    blocks = [(cell, [network if net == driven else net for net in nets]) for cell, nets in blocks]
+    probe = next((line.split() for line in lines if line.lower().startswith("vprobe")), None)
+    if probe:
+        driven, network = probe[1].lower(), probe[2].lower()
+        blocks = [(cell, [network if net == driven else net for net in nets]) for cell, nets in blocks]
     ports = {net for _, nets in blocks for net in nets}
     external = {net: ("ground" if net in GROUND else net) for net in ports
                 if net in GROUND or net in {"sensep", "sensen", "vref", "ibias", "out", "vdd"}}
@@ -75,8 +76,8 @@ def dut_nets(deck):
     return [net.lower() for net in line.split()[1:-1]]
 
 
-@pytest.mark.parametrize("deck", ["loop.sp", "mismatch.sp"])
-def test_loop_top_has_the_connections_of_lsa10(deck):
+@pytest.mark.parametrize("deck", ["loop.sp", "mismatch.sp", "amp_loop.sp", "dc.sp"])
+def test_deck_top_has_the_connections_of_lsa10(deck):
     assert deck_connections(deck) == lsa10_connections(dut_nets("ac.sp"))
 
 

@@ -87,7 +87,10 @@ def loop_cases():
         "loop_three_pole.txt": 4 / (1 + s / 1e6) ** 3,
         "loop_below_unity.txt": 0.5 / (1 + s / 1e3),
     }
-    return {name: complex_table("frequency", freq, "t", gain) for name, gain in gains.items()}
+    cases = {name: complex_table("frequency", freq, "t", gain) for name, gain in gains.items()}
+    high = decades(2, 9)
+    cases["loop_from_100hz.txt"] = complex_table("frequency", high, "t", 1000 / (1 + 1j * high / 1e3))
+    return cases
 
 
 def step_cases():

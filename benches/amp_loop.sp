@@ -1,0 +1,42 @@
+* lsa10_amp loop gain in the front end's loop, at 0 mV and 60 mV
+.include ../cells/spice/lsa10_amp.spice
+
+* the blocks around the drawn amplifier stay schematic, so the deck brings their netlists
+.include ../build/netlist/lsa10_bias.spice
+.include ../build/netlist/lsa10_rnet.spice
+.include fixture.inc
+
+vsup vsupply 0 {vdd}
+iload 0 sensep dc 0
+
+* the blocks of lsa10, with the probe between the amplifier output and the network
+xbias ibias vbp vbn vdd 0 lsa10_bias
+xamp inp inn outa vbp vbn vdd 0 lsa10_amp
+vprobe outa out dc 0 ac 0
+iprobe 0 out dc 0 ac 0
+xrnet sensep 0 vref out inp inn 0 lsa10_rnet
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* idle, then 60 mV
+foreach load 0 3
+  alter iload dc = $load
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  ac dec 40 10 1g
+  let vfwd = v(out)
+  let vret = v(outa)
+  set injected = $curplot
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 40 10 1g
+  let iret = i(vprobe)
+  let tv = -{$injected}.vret/{$injected}.vfwd
+  let ti = -iret/(iret + 1)
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  wrdata loop_{$load}.txt t
+end
+.endc
+.end
