@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/lsa10.toml
 PYTHON ?= python3
 
-.PHONY: all netlists layout rules test signoff setup sense plots sizing crossings clean
+.PHONY: all netlists layout layout-plot rules test signoff setup sense plots sizing crossings clean
 
 all: netlists
 
@@ -33,6 +33,9 @@ build/layout/lsa10_amp.gds: layout/lsa10_amp.tcl
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lsa10_amp.tcl < /dev/null > magic.log 2>&1
 	@test -s $@ || { echo "layout: no GDS, see $(@D)/magic.log"; exit 1; }
+
+layout-plot: build/layout/lsa10_amp.gds
+	$(PYTHON) layout/plot_layout.py $< doc/lsa10_amp_layout.png
 
 # LU.b and wide-metal spacing, measured by our own script beside the kit's DRC
 rules: layout
