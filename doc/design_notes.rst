@@ -1,9 +1,11 @@
 lsa10 design notes
 ==================
 
-These are the design failures met while building the first cut, each with its cause and its fix.
-Figures are from the schematic at the typical corner unless a note says otherwise. They come from
+These are the design failures met while building lsa10, each with its cause and its fix. Figures
+are from the schematic at the typical corner unless a note says otherwise. They come from
 ``signoff sim`` runs of the testbench named, or from the sizing operating point (``make sizing``).
+The notes up to "Testbench slips" belong to the first cut. The later ones belong to the re-sizing
+for the corners and to the drawn amplifier, and those that quote the first cut's figures say so.
 
 Stage-2 tail bias left floating
 -------------------------------

@@ -1,21 +1,21 @@
 # lsa10_amp layout from the kit's device generators, wired by hand
 
 # Device sizes (um): total width, length, fingers
-set size(M0) {40 2 4}
-set size(M1) {48 2 4}
-set size(M2) {48 2 4}
-set size(M3) {16 4 4}
-set size(M4) {16 4 4}
-set size(M5) {40 1 4}
-set size(M6) {40 1 4}
-set size(M7) {32 1 4}
-set size(M8) {4 0.5 1}
-set size(M9) {4 0.5 1}
-set size(MP) {36 0.5 9}
-set size(MN) {28 4 7}
+set size(M0) {60 2 6}
+set size(M1) {84 1.5 12}
+set size(M2) {84 1.5 12}
+set size(M3) {50 4 10}
+set size(M4) {50 4 10}
+set size(M5) {300 4 30}
+set size(M6) {300 4 30}
+set size(M7) {14 4 4}
+set size(M8) {6 0.3 1}
+set size(M9) {6 0.3 1}
+set size(MP) {60 0.3 10}
+set size(MN) {85 4 17}
 
 # Miller capacitor sides (um)
-set cm1_side 28.8
+set cm1_side 38.7
 set cm2_side 24.4
 
 # Wiring and tie dimensions (um)

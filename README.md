@@ -1,6 +1,6 @@
 # lsa10
 
-lsa10 is the low-side current-sense front end of the load-current monitor in a buck and LDO power-management chip on IHP SG13G2. It senses the voltage across a 20 mΩ shunt, amplifies it by 10 around a 0.1 V reference and drives the 5 pF sampling capacitor of the ADC, so the 0 to 60 mV shunt range becomes 0.1 V to 0.7 V at the output. It runs from 1.08 V to 1.32 V over -40 °C to 125 °C on sg13_lv MOS, rppd resistors and cap_cmim capacitors. The amplifier has three stages and is compensated by nested Miller capacitors with a feedforward transconductance stage (NMCF), so it reaches several MHz of closed-loop bandwidth with about 2 pF of compensation.
+lsa10 is the low-side current-sense front end of the load-current monitor in a buck and LDO power-management chip on IHP SG13G2. It senses the voltage across a 20 mΩ shunt, amplifies it by 10 around a 0.1 V reference and drives the 5 pF sampling capacitor of the ADC, so the 0 to 60 mV shunt range becomes 0.1 V to 0.7 V at the output. It runs from 1.08 V to 1.32 V over -40 °C to 125 °C on sg13_lv MOS, rppd resistors and cap_cmim capacitors. The amplifier has three stages and is compensated by nested Miller capacitors with a feedforward transconductance stage (NMCF), so it reaches several MHz of closed-loop bandwidth with about 3 pF of compensation.
 
 ```
  sensep ── R1b ──┬── R2b ── vref (0.1 V)
@@ -12,29 +12,32 @@ lsa10 is the low-side current-sense front end of the load-current monitor in a b
  ibias ── lsa10_bias ── vbp, vbn ──> stages 1 and 2
 ```
 
+| Port | Direction | Range | Description |
+|---|---|---|---|
+| sensep | input | 0 V to 70 mV | shunt voltage, Kelvin tap at the load end of the shunt |
+| sensen | input | 0 V | Kelvin tap at the ground end of the shunt |
+| vref | input | 0.1 V | output reference, from a source of at most 10 Ω |
+| ibias | input | 10 µA into the pin | bias current from vdd |
+| out | output | 0.1 V to 0.8 V | vref + 10 (sensep - sensen), into the 5 pF ADC sampling capacitor |
+| vdd | supply | 1.08 V to 1.32 V | |
+| vss | supply | 0 V | ground, shared with the shunt's ground end |
+
 The network gives out = vref + 10 (sensep - sensen), with R1 one rppd segment and R2 ten identical ones in series. Stage 1 is a PMOS pair with its n-wells on vdd and an NMOS mirror load. Stage 2 is a non-inverting NMOS pair with a PMOS mirror load, and its output n2 drives the output PMOS. The output NMOS is driven straight from n1, which makes it both the feedforward stage and the push-pull partner of the PMOS.
 
 ## Results
 
-Every figure below is from the schematic (the xschem leaves with estimated wire loads), from one `signoff run signoff/lsa10.toml` of this revision at the five corners of the specification (typical; ss at 1.08 V, -40 °C and 125 °C with wcs passives; ff at 1.32 V, -40 °C and 125 °C with bcs passives). Nothing is drawn or extracted yet, and the model does not exist yet. The binding rows ask for extracted figures, so none of them is signed off.
+The table below is written by `make results` from the `spec/values.csv` files of its runs, and nothing in it is typed by hand. The extracted columns come from `signoff run --only spec` of `signoff/lsa10.toml`, `signoff/lsa10_amp.toml` and `signoff/lsa10_crossings.toml`, in which lsa10_amp is the netlist that Magic extracts (capacitance only) from its layout and the bias and network stay schematic. The schematic column comes from `signoff sim --schematic` of each bench of the same configurations, where lsa10_amp is its hand-written level over the three xschem leaves with the kit's junction areas and no wire estimates. Each cell gives the worst value and its corner, and "typical" lists the values at tt (idle first, then 60 mV, where a bench prints both). Note that signoff labels every figure of these runs "schematic" in its own table, because the bias and the network are not drawn.
 
-| Row | Limit | Typical | Worst corner | Met | Source, run |
-|---|---|---|---|---|---|
-| gain (5 to 60 mV slope) | 9.9 to 10.1 V/V | 9.993 | 9.977 (ss_hot) | yes, on the schematic | schematic, signoff run, dc |
-| bandwidth into 5 pF | at least 1.5 MHz | 3.28 (idle), 5.05 (60 mV) | 1.72 (ss_hot, idle) | yes, on the schematic | schematic, signoff run, ac |
-| phase margin | at least 50° | 73.9 (idle), 69.9 (60 mV) | 67.4 (ff_cold) | yes, on the schematic | schematic, signoff run, loop |
-| gain margin | at least 10 dB | 16.2 (idle), 14.7 (60 mV) | 13.6 (ff_cold) | yes, on the schematic | schematic, signoff run, loop |
-| settling of the 0.6 V step to 0.1 % | at most 1.5 µs | 0.29 (rising), 0.31 (falling) | 0.57 (ss_hot) | yes, on the schematic | schematic, signoff run, step |
-| offset sigma, 40 samples | at most 1.5 mV | 0.89 | typical only | yes | schematic mismatch, signoff run, dc |
-| mismatch yield, 40 samples | 39 of 40 | not run | 40 of 40 (ss_cold and ss_hot) | yes | schematic mismatch, signoff run, mismatch |
-| supply power | at most 0.8 mW | 0.149 | typical only | yes | schematic, signoff run, power |
-| sense at typical, after start-up | 9.9 to 10.1 V/V | 9.988 (both edges) | typical only | yes | schematic, signoff run, sense |
-| sense at every corner | 9.9 to 10.1 V/V | 9.988 | 9.938 (ss_hot) | yes, on the schematic | schematic, signoff run, sense |
-| model bandwidth against transistors | at most 15 % | none | none | not built | the model comes later |
-| supply rejection at 100 kHz (stretch) | at least 45 dB | 65.1 | 55.4 (ss_hot) | yes, on the schematic | schematic, signoff run, psrr |
-| input noise at 100 kHz (stretch) | at most 25 nV/√Hz | 27.6 | 36.1 (ss_hot) | no | schematic, signoff run, noise |
+<!-- results: written by make results, do not edit by hand -->
+<!-- end of results -->
 
-Open items, misses included, are listed in `signoff/pending`, which CI prints. The crossing runs outside the locked corners (`make crossings`, kept in `crossings/results.txt`) found one miss: 1.26 MHz of bandwidth at idle at sf, 125 °C and 1.08 V.
+Open items, misses included, are listed in `signoff/pending`, which CI prints. The crossing runs outside the locked corners (`make crossings`, kept in `crossings/results.txt`) run dc, loop and ac at nine more corners on both netlists. The first cut's miss there (1.26 MHz at sf, 125 °C and 1.08 V) is now a locked row of `signoff/lsa10_crossings.toml`.
+
+## Layout
+
+lsa10_amp is drawn by `layout/lsa10_amp.tcl`, a Magic script that places the kit's device generators and wires them with explicit paths (`make layout` writes `build/layout/lsa10_amp.gds`). The Miller capacitors sit on the left with their bottom plates on out, a channel of Metal4 verticals carries the shared nets, and four rows hold from the bottom the stage-2 mirror with the output PMOS, the stage-2 pair with its tail, the stage-1 mirror interdigitated with the output NMOS beside it, and the common-centroid input pair with a dummy at each end and its tail. Every NMOS row has a substrate tie strip along its length. `make rules` measures LU.b and the wide-metal spacing rules with our own script (`lsa10/layout_rules.py`), beside the kit's DRC that signoff runs.
+
+![lsa10_amp layout](doc/lsa10_amp_layout.png)
 
 ## Running it
 
@@ -50,7 +53,7 @@ The tests:
 make test
 ```
 
-CI (`.ci/run`) builds the netlists from the xschem sources, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. A whole signoff run takes well under a minute on 8 cores.
+`make test` builds the netlists and the layout first, because the rule-script tests read the drawn amplifier. CI (`.ci/run`) builds the netlists from the xschem sources and the layout from its script, runs `make test` and `make rules`, then `signoff run` on every configuration in `signoff/` (the front end, the drawn amplifier and the crossing case), and prints `signoff/pending`.
 
 ![sense testbench at typical](doc/sense_tt.png)
 
@@ -59,6 +62,8 @@ CI (`.ci/run`) builds the netlists from the xschem sources, runs `make test`, th
 - `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the OSDI PSP models of the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
 - xschem with the PDK's xschemrc, for the leaf netlists.
+- Magic with the PDK's magicrc, for the layout and its extraction, netgen for LVS, and KLayout for the kit's DRC. signoff drives all three.
+- The klayout Python module, for our own layout rules and the layout picture.
 - GNU make, Python 3.11 with numpy and pytest, and matplotlib for the plots.
 
 ## Files
@@ -67,10 +72,14 @@ CI (`.ci/run`) builds the netlists from the xschem sources, runs `make test`, th
 |---|---|
 | `cells/xschem/` | the five leaf cells; `lsa10_rnet.sch` is written by `lsa10_rnet.py` |
 | `cells/spice/` | the hand-written levels `lsa10_amp` and `lsa10` |
+| `layout/` | the Magic script of lsa10_amp and the script of its picture |
 | `benches/` | the ngspice testbenches and their shared bench models (`fixture.inc`) |
 | `lsa10/measure.py` | the figures the testbenches print, from their waveforms |
 | `lsa10/nmcf.py` | the NMCF sizing of Cm1 and Cm2 |
+| `lsa10/layout_rules.py` | LU.b and wide-metal spacing, measured on the GDS |
+| `lsa10/results.py` | the README's table of results |
+| `tests/faults/` | the planted faults, as patches |
 | `sizing/` | the operating-point deck and the generated sizing record and checks (`make sizing`) |
 | `crossings/` | the crossing corners and their recorded runs (`make crossings`) |
-| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `signoff/` | the three signoff configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
