@@ -2,10 +2,13 @@ lsa10 design review
 ===================
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan,
-and a second time later from the same two documents. Each finding below has a failing case, the fix
-that went into the design, and the testbench, test or run that covers it. "Covered" means that the
-run or test exists in this revision and was run. Every figure here is from the schematic unless it
-says otherwise.
+and a second time later from the same two documents. The first cut was then measured against the
+corners (D1 to D6), and the plan for closing the corners and drawing the amplifier was reviewed
+once more (L1 to L5). Each finding below has a failing case, the fix that went into the design, and
+the testbench, test or run that covers it. "Covered" means that the run or test exists in this
+revision and was run. The figures of the first two tables were measured on the first cut, before
+the re-sizing, and are from the schematic unless they say otherwise. The figures of the last two
+tables are from the present circuit.
 
 Findings of the first review
 ----------------------------
@@ -123,10 +126,10 @@ Findings of the second review
      - The saturation assumption was dropped. ``make sizing`` checks the recorded Cm1 and Cm2 on
        operating points at ss_hot with the output at 0.1 V and at 0.05 V (a shunt of -5 mV), where
        the triode conductance and the lower gmf2 are read from the devices.
-     - Covered. ``sizing/nmcf_checks.toml`` gives 78.2° at ss_hot idle and 80.4° at 0.05 V with
-       gmf2 down from 0.26 mS to 0.08 mS, so the predicted loss did not appear in the model. The
-       transistor loop at ss_hot idle gives 80.3°. The case held for the plan (the device is in
-       triode at idle), but not its cost.
+     - Covered. On the first cut ``sizing/nmcf_checks.toml`` gave 78.2° at ss_hot idle and 80.4°
+       at 0.05 V with gmf2 down from 0.26 mS to 0.08 mS, so the predicted loss did not appear in
+       the model. On the present circuit it gives 68.7° and 64.6°. The case held for the plan (the
+       device is in triode at idle), but not its cost.
    * - S3
      - The crossing runs of the plan leave out fast and hot at low supply, and slow MOS with bcs
        passives and fast MOS with wcs passives, because the locked corners pair them one way only.
@@ -138,3 +141,112 @@ Findings of the second review
        37.1 mV of pair margin at ff, 125 °C and 1.08 V. The same runs found the loop's closed-loop
        bandwidth at sf_hot idle at 1.26 MHz, which the ac testbench confirmed (1.259 MHz). It is
        listed in ``signoff/pending``.
+
+Findings of the first cut's measurements
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At idle the output NMOS is in triode at 0.1 V and the pair is near the edge of saturation
+       when hot. The loop gain at 10 Hz fell to 26.5 dB at ss_hot and 18.5 dB at sf_hot, and the
+       idle bandwidth to 1.26 MHz at sf_hot.
+     - blocked bandwidth at a crossing, thin gain margin
+     - n1 lowered to 0.31 V by a wider mirror, the output NMOS copied from it near weak inversion,
+       the stage-2 pair at 4 µm by 300 µm, stage-1 tail at 60 µA. See the design notes.
+     - Covered. The loop testbench prints ``t10_db``. Worst 40.44 dB at idle (sf_hot) and
+       60.67 dB at 60 mV (ff_hot_lowv) on both netlists (``make crossings``). The idle bandwidth
+       at sf_hot is 2.37 MHz extracted, a locked row of ``signoff/lsa10_crossings.toml``.
+   * - D2
+     - Stage 1 gives only about 25 dB.
+     - costs loop gain
+     - The stage-1 gain stays near 26 dB, because the mirror's output conductance sets it. The loop
+       gain is made up in the output stage at idle and by the higher gm1.
+     - Run, not fixed. The design notes give the attempts (pair lengths of 1.5 µm to 4 µm and
+       widths up to 192 µm).
+   * - D3
+     - The bias copy runs 39 % high and moves with the supply.
+     - costs power and corner spread
+     - MB1, MB2 and M7 at 4 µm, and a 21 kΩ rppd in the drain of MB2.
+     - Covered. The dc testbench prints ``bias_copy``: 0.947 to 1.098 over the locked corners and
+       crossings.
+   * - D4
+     - Noise stretch missed, 27.6 nV/√Hz at tt.
+     - stretch row
+     - The noise is thermal at 100 kHz. The stage-1 current went from 55 µA to 60 µA with the pair
+       in moderate inversion.
+     - Covered at tt (23.1 nV/√Hz). ss_hot gives 28.5 nV/√Hz and stays in ``signoff/pending``.
+   * - D5
+     - Gain spread grows where the loop gain is low (0.057 V/V sigma at sf_hot).
+     - costs gain yield
+     - The loop gain at idle is 40 dB or more at every corner.
+     - Covered at tt: 200 samples give 0.0192 V/V sigma extracted (design notes). Not rerun at
+       sf_hot.
+   * - D6
+     - The drawn block loses margin that the schematic does not show.
+     - could break a row after drawing
+     - Design targets tighter than the rows, met on the schematic at every corner and crossing.
+     - Covered. Extraction costs 1.2 dB of gain margin and about 2° of phase margin; the worst
+       extracted figures are 11.42 dB (ss_cold_bcs) and 62.4° (ff_hot), against 10 dB and 50°.
+
+Findings of the review of the corner and layout plan
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Once lsa10_amp is drawn, a probe into it through the included lsa10 level is not renamed,
+       so the dc run is void.
+     - blocks gain and offset_sigma
+     - ``benches/dc.sp`` builds its top from the three blocks and probes ``v(xamp.xs1.ps)`` and
+       ``v(xamp.xs2.s2)``.
+     - Covered. ``tests/test_netlists.py`` checks the connections of dc.sp, loop.sp, mismatch.sp
+       and amp_loop.sp against lsa10. ``signoff extract`` and ``signoff sim`` of dc at tt ran
+       before the whole run, and the dc rows are met in ``signoff run signoff/lsa10.toml``.
+   * - L2
+     - With the stage leaves out of the cell list, no ``.subckt`` is found for them, and amp_loop
+       has no bias or network.
+     - blocks every row
+     - lsa10_amp's schematic is a list of its level and the three stage netlists.
+       ``benches/amp_loop.sp`` includes the bias and network netlists itself.
+     - Covered by ``signoff run`` of ``signoff/lsa10.toml`` and ``signoff/lsa10_amp.toml``.
+   * - L3
+     - A planted fault in a drawn stage moves nothing.
+     - blocks the faults check
+     - The circuit fault shortens the out leg of R2 in the network's generator
+       (``tests/faults/rnet_out_leg_short.patch``), which stays schematic.
+     - Covered. The faults check of ``signoff/lsa10.toml`` catches it on the gain row.
+   * - L4
+     - A rule script that takes N+ from nSD finds nothing and passes.
+     - false pass
+     - ``lsa10/layout_rules.py`` takes N+ as Activ without pSD, outside NWell, prints what it
+       measured for each rule, and fails a rule with nothing to measure unless the layer is absent.
+     - Covered. ``tests/test_layout_rules.py`` finds 10 N+ areas, 2 ties and wide-line pairs on the
+       built lsa10_amp; ``make rules`` runs in CI.
+   * - L5
+     - A mended crossing kept only in the crossing file is never run in CI, and ``make crossings``
+       records error lines and exits 0.
+     - regression unseen, false record
+     - sf_hot is locked in ``signoff/lsa10_crossings.toml`` and runs in CI. ``make crossings``
+       depends on the layout and what the runs read, and stops when a run prints no figure.
+     - Covered. The stop was seen once, when a second run held the same output folder; the
+       target now writes to its own folder.
+
+The kit's own wide-metal checks were also read while writing the rule script. Its shielded
+spacing check counts a wide line's own edge as a shield, so two wide lines facing each other are
+never flagged, and its LU.b check passes an N+ shape that touches the grown ties anywhere, even
+where part of it lies farther than 20 µm. Our script measures both cases, and its tests hold them.

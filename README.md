@@ -29,6 +29,23 @@ The network gives out = vref + 10 (sensep - sensen), with R1 one rppd segment an
 The table below is written by `make results` from the `spec/values.csv` files of its runs, and nothing in it is typed by hand. The extracted columns come from `signoff run --only spec` of `signoff/lsa10.toml`, `signoff/lsa10_amp.toml` and `signoff/lsa10_crossings.toml`, in which lsa10_amp is the netlist that Magic extracts (capacitance only) from its layout and the bias and network stay schematic. The schematic column comes from `signoff sim --schematic` of each bench of the same configurations, where lsa10_amp is its hand-written level over the three xschem leaves with the kit's junction areas and no wire estimates. Each cell gives the worst value and its corner, and "typical" lists the values at tt (idle first, then 60 mV, where a bench prints both). Note that signoff labels every figure of these runs "schematic" in its own table, because the bias and the network are not drawn.
 
 <!-- results: written by make results, do not edit by hand -->
+| Row | Conditions | Limit | Schematic, worst | Extracted, worst | Extracted, typical | Met |
+|---|---|---|---|---|---|---|
+| gain | 5 mV to 60 mV slope, every corner | at least 9.9 and at most 10.1 V/V | 9.992 (ss_hot) | 9.992 (ss_hot) | 9.995 | yes |
+| bandwidth | 5 pF load, idle and 60 mV, every corner | at least 1.5 MHz | 2.114 (ss_hot) | 2.21 (ss_hot) | 3.614 / 4.99 | yes |
+| bandwidth (lsa10_crossings) | sf, 1.08 V, 125 °C, idle and 60 mV | at least 1.5 MHz | 2.269 (sf_hot) | 2.371 (sf_hot) | not run | yes |
+| phase_margin | idle and 60 mV, every corner | at least 50 deg | 64.31 (ff_hot) | 62.44 (ff_hot) | 69.45 / 65.48 | yes |
+| gain_margin | idle and 60 mV, every corner | at least 10 dB | 12.68 (ff_cold) | 11.49 (ff_cold) | 13.7 / 12.49 | yes |
+| amp_phase_margin (lsa10_amp) | drawn amplifier alone, idle and 60 mV, every corner | at least 50 deg | 64.31 (ff_hot) | 62.44 (ff_hot) | 69.45 / 65.48 | yes |
+| settling | 0.6 V step to 0.1 %, both edges, every corner | at most 1.5 us | 0.4357 (ss_hot) | 0.4367 (ss_hot) | 0.3104 / 0.3502 | yes |
+| offset_sigma | 40 mismatch samples, typical | at most 1.5 mV | 0.6671 (tt, sigma of 40 samples) | 0.4613 (tt, sigma of 40 samples) | 0.4613 | yes |
+| mismatch_yield | 40 mismatch samples, ss at -40 °C and 125 °C | at least 0.975 | 1 (ss_cold, mean of 40 samples) | 1 (ss_cold, mean of 40 samples) | not run | yes |
+| power | typical, 1.2 V, 27 °C | at most 0.8 mW | 0.167 (tt) | 0.167 (tt) | 0.167 | yes |
+| sense_typical | start-up, then the 3 A step, typical | at least 9.9 and at most 10.1 V/V | 9.994 (tt) | 9.994 (tt) | 9.994 | yes |
+| sense | start-up, then the 3 A step, every corner | at least 9.9 and at most 10.1 V/V | 9.988 (ss_hot) | 9.988 (ss_hot) | 9.994 | yes |
+| model_bandwidth | model against transistors, every corner | at most 15 % | not run | not run | not run | not built |
+| psrr | 100 kHz, input-referred, every corner (stretch) | at least 45 dB | 66.45 (ss_hot) | 67.4 (ss_hot) | 72.98 | yes (stretch) |
+| noise | 100 kHz, network included, every corner (stretch) | at most 25 nV/rtHz | 28.46 (ss_hot) | 28.46 (ss_hot) | 23.1 | no (stretch) |
 <!-- end of results -->
 
 Open items, misses included, are listed in `signoff/pending`, which CI prints. The crossing runs outside the locked corners (`make crossings`, kept in `crossings/results.txt`) run dc, loop and ac at nine more corners on both netlists. The first cut's miss there (1.26 MHz at sf, 125 °C and 1.08 V) is now a locked row of `signoff/lsa10_crossings.toml`.
