@@ -235,7 +235,7 @@ Findings of the review of the corner and layout plan
      - false pass
      - ``lsa10/layout_rules.py`` takes N+ as Activ without pSD, outside NWell, prints what it
        measured for each rule, and fails a rule with nothing to measure unless the layer is absent.
-     - Covered. ``tests/test_layout_rules.py`` finds 10 N+ areas, 2 ties and wide-line pairs on the
+     - Covered. ``tests/test_layout_rules.py`` finds N+ areas (82), ties and wide-line pairs on the
        built lsa10_amp; ``make rules`` runs in CI.
    * - L5
      - A mended crossing kept only in the crossing file is never run in CI, and ``make crossings``
