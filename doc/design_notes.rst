@@ -163,7 +163,7 @@ Layout fits
 
 The stage-2 tail's first fingers of 2 µm could not carry the three Metal3 buses of its row (s2,
 n2d and n2) over the diffusion, so MB1, MB2 and M7 went to four fingers of 3.5 µm. The 300 µm
-stage-2 pair makes the cell long and thin (26 268 µm² of devices and wiring in a box of 389 µm by 68 µm). Folding that row
+stage-2 pair makes the cell long and thin (389 µm by 68 µm, 26 268 µm²). Folding that row
 would shorten it and is left for a later revision.
 
 Extraction
