@@ -18,6 +18,10 @@ set size(MN) {85 4 17}
 set cm1_side 38.7
 set cm2_side 24.4
 
+# Rows that the stage-2 pair and the stage-1 mirror fold into
+set pair2_rows 3
+set mirror1_rows 2
+
 # Wiring and tie dimensions (um)
 set unit_gap 0.6
 set track_width 0.4
@@ -27,6 +31,22 @@ set vertical_width 0.6
 set vertical_pitch 1.2
 set tie_height 1.0
 set tie_clearance 0.8
+
+# Device terminals: source, drain, gate
+array set terminals {
+    M0 {vdd ps vbp}
+    M1 {ps n1d inn}
+    M2 {ps n1 inp}
+    M3 {vss n1d n1d}
+    M4 {vss n1 n1d}
+    M5 {s2 n2d n1}
+    M6 {s2 n2 n1d}
+    M7 {vss s2 vbn}
+    M8 {vdd n2d n2d}
+    M9 {vdd n2 n2d}
+    MP {vdd out n2}
+    MN {vss out n1}
+}
 
 drc off
 cellname rename (UNNAMED) lsa10_amp
@@ -98,22 +118,20 @@ proc cell_geometry {cellname fingers} {
     return $geometry($cellname)
 }
 
-# One generated MOS, gate-side diffusion edge on edge_y.
+# One generated MOS, top edge of its diffusion on edge_y and gate contacts above.
 # Fingers keep their own gate contacts because the generator's conn_gates strap ends
 # 0.15 um from the column Metal2 (M2.b). The gate bus joins them instead.
 # Columns alternate source and drain from the left, so an odd finger count ends on a drain.
-proc place_mos {name kind width length fingers gate_side x edge_y source drain gate} {
+proc place_mos {name kind width length fingers x edge_y source drain gate} {
     global units
-    set contacts [expr {$gate_side eq "top" ? "topc 1 botc 0" : "topc 0 botc 1"}]
     box [snap $x]um 0um [snap $x]um 0um
-    magic::gencell sg13g2::sg13_lv_$kind $name w $width l $length nf $fingers {*}$contacts guard 0
+    magic::gencell sg13g2::sg13_lv_$kind $name w $width l $length nf $fingers topc 1 botc 0 guard 0
     set cellname [instance list celldef $name]
     lassign [cell_geometry $cellname $fingers] bbox first pitch centre gate_y
     set dx [expr {$x - [lindex $bbox 0]}]
     set dy [expr {0 - [lindex $bbox 1]}]
     set half [expr {$width / 2.0}]
-    set target [expr {$gate_side eq "top" ? $edge_y - $half : $edge_y + $half}]
-    set shift [snap [expr {$target - ($centre + $dy)}]]
+    set shift [snap [expr {$edge_y - $half - ($centre + $dy)}]]
     select cell $name
     if {$shift > 0} {move n ${shift}um} elseif {$shift < 0} {move s [expr {-$shift}]um}
     select clear
@@ -129,20 +147,16 @@ proc place_mos {name kind width length fingers gate_side x edge_y source drain g
     }
     set units($name) [dict create columns $columns pads $pads \
         low [expr {$centre + $dy - $half}] high [expr {$centre + $dy + $half}] \
-        gate_y [expr {$gate_y + $dy}] right [expr {[lindex $bbox 2] + $dx}] \
-        left $x kind $kind length $length]
+        gate_y [expr {$gate_y + $dy}] right [expr {[lindex $bbox 2] + $dx}] left $x]
     return [expr {[lindex $bbox 2] + $dx}]
 }
 
 # Interdigitated pair order
-# Two-finger units are used where their count still allows a mirrored ABBA order.
-proc pair_sequence {first second} {
-    global size
-    set fingers [lindex $size($first) 2]
-    if {$fingers % 4 == 0} {
-        set per_unit 2
-    } else {
-        set per_unit 1
+# Units of two or else three fingers are used where their count still allows a mirrored ABBA order.
+proc pair_sequence {first second fingers} {
+    set per_unit 1
+    foreach candidate {3 2} {
+        if {$fingers % (2 * $candidate) == 0} {set per_unit $candidate}
     }
     set count [expr {$fingers / $per_unit}]
     set sequence {}
@@ -160,30 +174,78 @@ proc pair_sequence {first second} {
     return [list $per_unit $sequence]
 }
 
-# Rows
-# A row holds units side by side, with the gate contacts on one side and the tie strip on
-# the other. It is aligned on the diffusion edge that faces its gate contacts.
+# Fingers per row
+# A matched device splits evenly. Any other takes its share, the larger shares in the lower rows.
+proc even_share {device rows} {
+    global size
+    set fingers [lindex $size($device) 2]
+    if {$fingers % $rows} {error "$device: $fingers fingers do not fold into $rows equal rows"}
+    return [expr {$fingers / $rows}]
+}
 
-proc row_begin {row kind gate_side rail edge_y} {
-    global rows
-    set rows($row) [dict create kind $kind gate_side $gate_side rail $rail edge_y $edge_y members {}]
+proc share {device rows index} {
+    global size
+    set fingers [lindex $size($device) 2]
+    return [expr {($fingers + $rows - 1 - $index) / $rows}]
+}
+
+# Rows
+# A row holds units side by side on its diffusion's top edge, with the gate contacts above
+# and the tie strip below. Rows stack upwards in the order they are begun.
+
+proc row_begin {row kind rail edge_y} {
+    global rows row_order
+    set rows($row) [dict create kind $kind rail $rail edge_y $edge_y members {}]
+    lappend row_order $row
 }
 
 proc row_unit {row name device fingers source drain gate x} {
     global rows size
-    lassign $size($device) width length
+    set length [lindex $size($device) 1]
     set finger [finger_width $device]
     dict with rows($row) {
-        set right [place_mos $name $kind $finger $length $fingers $gate_side $x $edge_y $source $drain $gate]
+        set right [place_mos $name $kind $finger $length $fingers $x $edge_y $source $drain $gate]
         lappend members $name
     }
     return $right
 }
 
-proc row_dummy {row name device x} {
-    global rows
+# Next unit of a device on its own terminals, and the x after it
+proc row_device {row device fingers x} {
+    global terminals placed unit_gap
+    if {$fingers == 0} {return $x}
+    set name ${device}_[incr placed($device)]
+    return [expr {[row_unit $row $name $device $fingers {*}$terminals($device) $x] + $unit_gap}]
+}
+
+proc row_dummy {row device x} {
+    global rows placed unit_gap
     set rail [dict get $rows($row) rail]
-    return [row_unit $row $name $device 1 $rail $rail $rail $x]
+    set name dummy_[incr placed(dummy)]
+    return [expr {[row_unit $row $name $device 1 $rail $rail $rail $x] + $unit_gap}]
+}
+
+proc row_pair {row first second fingers x} {
+    lassign [pair_sequence $first $second $fingers] per_unit sequence
+    foreach device $sequence {
+        set x [row_device $row $device $per_unit $x]
+    }
+    return $x
+}
+
+# Diffusion edge of a new row above the last
+proc row_depth {devices} {
+    global tie_height tie_clearance
+    set widest 0
+    foreach device $devices {set widest [expr {max($widest, [finger_width $device])}]}
+    return [expr {$widest + $tie_clearance + $tie_height + 0.31}]
+}
+
+proc next_edge {devices} {
+    global rows row_order row_gap
+    set depth [row_depth $devices]
+    if {[llength $row_order] == 0} {return $depth}
+    return [expr {[dict get $rows([lindex $row_order end]) top] + $row_gap + $depth}]
 }
 
 # Left-edge track assignment
@@ -214,11 +276,23 @@ proc add_drop {net y} {
     lappend drops($net) $y
 }
 
+# Bus extents, from the channel for nets that have a vertical
+proc bus_intervals {positions} {
+    set intervals {}
+    dict for {net xs} $positions {
+        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        set channel [vertical_x $net]
+        if {$channel ne ""} {set low [expr {$channel - 0.2}]}
+        lappend intervals [list $net $low $high]
+    }
+    return $intervals
+}
+
 # Row wiring
 proc row_route {row} {
     global rows units track_width track_pitch tie_height tie_clearance
     dict with rows($row) {}
-    set sign [expr {$gate_side eq "top" ? 1 : -1}]
     set low_edge 1e9
     set high_edge -1e9
     set row_right 0
@@ -233,13 +307,8 @@ proc row_route {row} {
     set row_left [dict get $units([lindex $members 0]) left]
 
     # tie strip
-    if {$gate_side eq "top"} {
-        set tie_high [expr {$low_edge - $tie_clearance}]
-        set tie_low [expr {$tie_high - $tie_height}]
-    } else {
-        set tie_low [expr {$high_edge + $tie_clearance}]
-        set tie_high [expr {$tie_low + $tie_height}]
-    }
+    set tie_high [expr {$low_edge - $tie_clearance}]
+    set tie_low [expr {$tie_high - $tie_height}]
     set tie_y [expr {($tie_low + $tie_high) / 2.0}]
     if {$kind eq "nmos"} {
         set diffusion psd
@@ -260,11 +329,7 @@ proc row_route {row} {
         foreach column [dict get $unit columns] {
             lassign $column x net
             if {$net eq $rail} {
-                if {$gate_side eq "top"} {
-                    rect m1 [expr {$x - 0.15}] $tie_y [expr {$x + 0.15}] [expr {[dict get $unit low] + 0.5}]
-                } else {
-                    rect m1 [expr {$x - 0.15}] [expr {[dict get $unit high] - 0.5}] [expr {$x + 0.15}] $tie_y
-                }
+                rect m1 [expr {$x - 0.15}] $tie_y [expr {$x + 0.15}] [expr {[dict get $unit low] + 0.5}]
             } else {
                 dict lappend buses $net $x
             }
@@ -272,29 +337,21 @@ proc row_route {row} {
     }
 
     # source and drain buses
-    set intervals {}
-    dict for {net xs} $buses {
-        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-        set channel [vertical_x $net]
-        if {$channel ne ""} {set low [expr {$channel - 0.2}]}
-        lappend intervals [list $net $low $high]
-    }
+    set intervals [bus_intervals $buses]
     set tracks [assign_tracks $intervals]
-    set needed [expr {([llength [lsort -unique [dict values $tracks]]] + 0.5) * $track_pitch}]
-    if {$needed > $min_width} {
-        error "row $row: [dict size $tracks] buses do not fit in $min_width um of diffusion"
+    set count [llength [lsort -unique [dict values $tracks]]]
+    if {0.6 + ($count - 1) * $track_pitch + $track_width > $min_width} {
+        error "row $row: $count bus tracks do not fit in $min_width um of diffusion"
     }
     foreach interval $intervals {
         lassign $interval net low high
-        set y [expr {$edge_y - $sign * (0.6 + [dict get $tracks $net] * $track_pitch)}]
+        set y [expr {$edge_y - 0.6 - [dict get $tracks $net] * $track_pitch}]
         rect m3 $low [expr {$y - $track_width / 2}] $high [expr {$y + $track_width / 2}]
         foreach x [dict get $buses $net] {via via2 $x $y}
         if {[vertical_x $net] ne ""} {
             via via3 [vertical_x $net] $y
             add_drop $net $y
         }
-        dict set rows($row) bus_y $net $y
     }
 
     # gate buses
@@ -307,32 +364,23 @@ proc row_route {row} {
             if {$net eq $rail} {
                 # dummy gate to its rail column
                 set column [lindex [dict get $unit columns] 0 0]
-                set low [expr {min($pad_y, $edge_y) - 0.105}]
-                set high [expr {max($pad_y, $edge_y) + 0.105}]
-                rect m1 [expr {$column - 0.15}] $low [expr {$x + 0.1}] $high
+                rect m1 [expr {$column - 0.15}] [expr {$edge_y - 0.105}] [expr {$x + 0.1}] [expr {$pad_y + 0.105}]
             } else {
                 dict lappend pads $net $x
             }
         }
     }
-    set intervals {}
-    dict for {net xs} $pads {
-        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-        set channel [vertical_x $net]
-        if {$channel ne ""} {set low [expr {$channel - 0.2}]}
-        lappend intervals [list $net $low $high]
-    }
+    set intervals [bus_intervals $pads]
     set tracks [assign_tracks $intervals]
-    set last_y $pad_y
+    set top_y $pad_y
     foreach interval $intervals {
         lassign $interval net low high
-        set y [expr {$pad_y + $sign * [dict get $tracks $net] * $track_pitch}]
+        set y [expr {$pad_y + [dict get $tracks $net] * $track_pitch}]
         rect m3 $low [expr {$y - $track_width / 2}] $high [expr {$y + $track_width / 2}]
         # every contact gets a stub, since a short gate's contact alone is below the Metal2 area (M2.d)
-        set reach [expr {$sign * ($y - $pad_y) > 0.45 ? $y : $pad_y + $sign * 0.45}]
+        set reach [expr {max($y, $pad_y + 0.45)}]
         foreach x [dict get $pads $net] {
-            rect m2 [expr {$x - 0.1}] [expr {min($reach, $pad_y) - 0.15}] [expr {$x + 0.1}] [expr {max($reach, $pad_y) + 0.15}]
+            rect m2 [expr {$x - 0.1}] [expr {$pad_y - 0.15}] [expr {$x + 0.1}] [expr {$reach + 0.15}]
             via via2 $x $y
         }
         if {[vertical_x $net] ne ""} {
@@ -341,120 +389,19 @@ proc row_route {row} {
         }
         dict set rows($row) gate_bus_y $net $y
         dict set rows($row) gate_bus_x $net $low
-        if {$sign * ($y - $last_y) > 0} {set last_y $y}
+        set top_y [expr {max($top_y, $y)}]
     }
 
     # row n-well
     if {$kind eq "pmos"} {
-        rect nwell [expr {$row_left - 0.31}] [expr {min($tie_low, $low_edge) - 0.31}] \
-            [expr {$row_right + 0.31}] [expr {max($tie_high, $high_edge) + 0.31}]
+        rect nwell [expr {$row_left - 0.31}] [expr {$tie_low - 0.31}] \
+            [expr {$row_right + 0.31}] [expr {$high_edge + 0.31}]
     }
 
-    if {$gate_side eq "top"} {
-        dict set rows($row) bottom [expr {$tie_low - 0.31}]
-        dict set rows($row) top [expr {$last_y + $track_width}]
-    } else {
-        dict set rows($row) bottom [expr {$last_y - $track_width}]
-        dict set rows($row) top [expr {$tie_high + 0.31}]
-    }
-    dict set rows($row) right $row_right
+    dict set rows($row) top [expr {$top_y + $track_width}]
+    dict set rows($row) bottom [expr {$tie_low - 0.31}]
     dict set rows($row) tie_y $tie_y
 }
-
-# Row extents
-proc row_depth {devices} {
-    global tie_height tie_clearance
-    set widest 0
-    foreach device $devices {set widest [expr {max($widest, [finger_width $device])}]}
-    return [expr {$widest + $tie_clearance + $tie_height + 0.31}]
-}
-
-proc gate_reach {tracks} {
-    global track_pitch track_width
-    return [expr {0.4 + ($tracks - 1) * $track_pitch + $track_width}]
-}
-
-# Floorplan
-# The Miller capacitors sit on the left and a channel of Metal4 verticals joins them to four
-# rows. From the bottom these are the stage-2 mirror with the output PMOS, the stage-2 pair
-# with its tail, the stage-1 mirror with the output NMOS, and the input pair with its tail,
-# whose gates face down towards the mirror.
-
-set vertical_order {vdd vss out n2 n1 n2d n1d}
-set cap_column [expr {max($cm1_side, $cm2_side) + 1.2}]
-set channel_left [expr {$cap_column + 4.6}]
-set channel_right [expr {$channel_left + 0.6 + [llength $vertical_order] * $vertical_pitch}]
-set rows_left [expr {$channel_right + 1.0}]
-
-# stage-2 mirror and output PMOS
-set edge [expr {[row_depth {M8 MP}] + 1.0}]
-row_begin mirror2 pmos top vdd $edge
-set x $rows_left
-lassign [pair_sequence M8 M9] per_unit sequence
-set index 0
-foreach device $sequence {
-    set drain [expr {$device eq "M8" ? "n2d" : "n2"}]
-    set x [expr {[row_unit mirror2 ${device}_$index $device $per_unit vdd $drain n2d $x] + $unit_gap}]
-    incr index
-}
-set x [expr {[row_unit mirror2 MP MP [lindex $size(MP) 2] vdd out n2 $x] + $unit_gap}]
-row_route mirror2
-
-# stage-2 pair and tail
-set edge [expr {[dict get $rows(mirror2) top] + $row_gap + [row_depth {M5 M7}]}]
-row_begin pair2 nmos top vss $edge
-set x $rows_left
-lassign [pair_sequence M5 M6] per_unit sequence
-set index 0
-foreach device $sequence {
-    if {$device eq "M5"} {
-        set drain n2d
-        set gate n1
-    } else {
-        set drain n2
-        set gate n1d
-    }
-    set x [expr {[row_unit pair2 ${device}_$index $device $per_unit s2 $drain $gate $x] + $unit_gap}]
-    incr index
-}
-set x [expr {[row_unit pair2 M7 M7 [lindex $size(M7) 2] vss s2 vbn $x] + $unit_gap}]
-row_route pair2
-
-# stage-1 mirror beside the output NMOS
-set edge [expr {[dict get $rows(pair2) top] + $row_gap + [row_depth {M3 MN}]}]
-row_begin mirror1 nmos top vss $edge
-set x $rows_left
-lassign [pair_sequence M3 M4] per_unit sequence
-set index 0
-foreach device $sequence {
-    set drain [expr {$device eq "M3" ? "n1d" : "n1"}]
-    set x [expr {[row_unit mirror1 ${device}_$index $device $per_unit vss $drain n1d $x] + $unit_gap}]
-    incr index
-}
-set x [expr {[row_unit mirror1 MN MN [lindex $size(MN) 2] vss out n1 $x] + $unit_gap}]
-row_route mirror1
-
-# input pair, dummies and tail
-set edge [expr {[dict get $rows(mirror1) top] + $row_gap + [gate_reach 3]}]
-row_begin pair1 pmos bottom vdd $edge
-set x [row_dummy pair1 dummy_left M1 $rows_left]
-set x [expr {$x + $unit_gap}]
-lassign [pair_sequence M1 M2] per_unit sequence
-set index 0
-foreach device $sequence {
-    if {$device eq "M1"} {
-        set drain n1d
-        set gate inn
-    } else {
-        set drain n1
-        set gate inp
-    }
-    set x [expr {[row_unit pair1 ${device}_$index $device $per_unit ps $drain $gate $x] + $unit_gap}]
-    incr index
-}
-set x [expr {[row_dummy pair1 dummy_right M1 $x] + $unit_gap}]
-set x [expr {[row_unit pair1 M0 M0 [lindex $size(M0) 2] vdd ps vbp $x] + $unit_gap}]
-row_route pair1
 
 # Miller capacitors
 # The top plate leaves in TopMetal1 for a TopVia1 on a Metal5 island. The island and the
@@ -481,6 +428,79 @@ proc miller {name side net x y} {
     return [expr {$y + $side + 1.2}]
 }
 
+# Floorplan
+# The Miller capacitors are stacked on the left from the output PMOS upwards, and a channel of
+# Metal4 verticals joins them to the rows. From the bottom the rows hold the output PMOS with
+# the stage-2 mirror and the stage-1 tail, the folded stage-2 pair, the folded stage-1 mirror
+# with the output NMOS and the stage-2 tail, and the input pair.
+
+# Buses take their tracks in this order from the gate side. It puts s2 rather than n2 beside the
+# stage-2 gate buses and keeps s2 away from n1d in the mirror rows.
+set vertical_order {vdd vss s2 out n2 n1 n2d n1d ps}
+set cap_column [expr {max($cm1_side, $cm2_side) + 1.2}]
+set channel_left [expr {$cap_column + 4.6}]
+set channel_right [expr {$channel_left + 0.6 + [llength $vertical_order] * $vertical_pitch}]
+set rows_left [expr {$channel_right + 1.0}]
+set row_order {}
+
+# output PMOS, stage-2 mirror and stage-1 tail
+row_begin mirror2 pmos vdd [next_edge {MP M8 M0}]
+set x [row_device mirror2 MP [lindex $size(MP) 2] $rows_left]
+set x [row_pair mirror2 M8 M9 [lindex $size(M8) 2] $x]
+row_device mirror2 M0 [lindex $size(M0) 2] $x
+row_route mirror2
+
+# stage-2 pair
+# Each row swaps the devices of the row below. That keeps a common centroid over an even number
+# of rows, or over any number where a row is symmetric about its centre.
+set fingers [even_share M5 $pair2_rows]
+set sequence [lindex [pair_sequence M5 M6 $fingers] 1]
+if {$pair2_rows % 2 && $sequence ne [lreverse $sequence]} {
+    error "stage-2 pair: $pair2_rows rows of $fingers fingers have no common centroid"
+}
+set pair {M5 M6}
+for {set i 0} {$i < $pair2_rows} {incr i} {
+    row_begin pair2_$i nmos vss [next_edge {M5 M6}]
+    row_pair pair2_$i {*}$pair $fingers $rows_left
+    row_route pair2_$i
+    set pair [lreverse $pair]
+}
+
+# stage-1 mirror, output NMOS and stage-2 tail
+# The tail starts at the same x in every row, after the widest share of MN, so that one straight
+# strap joins its gates.
+set fingers [even_share M3 $mirror1_rows]
+set pair {M3 M4}
+set tail_x 0
+for {set i 0} {$i < $mirror1_rows} {incr i} {
+    row_begin mirror1_$i nmos vss [next_edge {M3 MN M7}]
+    set x [row_pair mirror1_$i {*}$pair $fingers $rows_left]
+    set x [row_device mirror1_$i MN [share MN $mirror1_rows $i] $x]
+    set tail_x [expr {max($tail_x, $x)}]
+    row_device mirror1_$i M7 [share M7 $mirror1_rows $i] $tail_x
+    row_route mirror1_$i
+    set pair [lreverse $pair]
+}
+
+# tail gates joined over the mirror rows
+set x [lindex [dict get $units(M7_1) pads] end 0]
+set ys {}
+for {set i 0} {$i < $mirror1_rows} {incr i} {
+    set y [dict get $rows(mirror1_$i) gate_bus_y vbn]
+    via via3 $x $y
+    lappend ys $y
+}
+rect m4 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+    [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+
+# input pair with a dummy at each end
+row_begin pair1 pmos vdd [next_edge {M1 M2}]
+set x [row_dummy pair1 M1 $rows_left]
+set x [row_pair pair1 M1 M2 [lindex $size(M1) 2] $x]
+row_dummy pair1 M1 $x
+row_route pair1
+
+# Miller capacitors, Cm2 level with the output PMOS
 set bottom [dict get $rows(mirror2) bottom]
 set top [miller Cm2 $cm2_side n2 0 $bottom]
 miller Cm1 $cm1_side n1 0 [expr {$top + 2.0}]
@@ -492,32 +512,22 @@ foreach net $vertical_order {
     set high [expr {[tcl::mathfunc::max {*}$drops($net)] + 0.3}]
     rect m4 [expr {$x - $vertical_width / 2}] $low [expr {$x + $vertical_width / 2}] $high
 }
-foreach row {mirror2 pair2 mirror1 pair1} {
-    set rail [dict get $rows($row) rail]
-    stack_m1_m4 [vertical_x $rail] [dict get $rows($row) tie_y]
+foreach row $row_order {
+    stack_m1_m4 [vertical_x [dict get $rows($row) rail]] [dict get $rows($row) tie_y]
 }
 
-# Port labels
+# Port labels, on a gate bus or on the channel vertical
 set index 1
-foreach port {inp inn} {
-    set x [dict get $rows(pair1) gate_bus_x $port]
-    set y [dict get $rows(pair1) gate_bus_y $port]
-    label_port $port m3 $x [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}] $index
-    incr index
-}
-set x [vertical_x out]
-label_port out m4 [expr {$x - 0.3}] [lindex [lsort -real $drops(out)] 0] [expr {$x + 0.3}] [expr {[lindex [lsort -real $drops(out)] 0] + 0.6}] $index
-incr index
-foreach {port row} {vbp pair1 vbn pair2} {
-    set x [dict get $rows($row) gate_bus_x $port]
-    set y [dict get $rows($row) gate_bus_y $port]
-    label_port $port m3 $x [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}] $index
-    incr index
-}
-foreach port {vdd vss} {
-    set x [vertical_x $port]
-    set y [lindex [lsort -real $drops($port)] 0]
-    label_port $port m4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$y + 0.6}] $index
+foreach {port row} {inp pair1 inn pair1 out {} vbp mirror2 vbn mirror1_0 vdd {} vss {}} {
+    if {$row eq ""} {
+        set x [vertical_x $port]
+        set y [tcl::mathfunc::min {*}$drops($port)]
+        label_port $port m4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$y + 0.6}] $index
+    } else {
+        set x [dict get $rows($row) gate_bus_x $port]
+        set y [dict get $rows($row) gate_bus_y $port]
+        label_port $port m3 $x [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}] $index
+    }
     incr index
 }
 
