@@ -1,22 +1,22 @@
 # lsa10_amp layout from the kit's device generators, wired by hand
 
 # Device sizes (um): total width, length, fingers
-set size(M0) {60 2 6}
-set size(M1) {84 1.5 12}
-set size(M2) {84 1.5 12}
-set size(M3) {50 4 10}
-set size(M4) {50 4 10}
+set size(M0) {100 2 10}
+set size(M1) {140 1.5 20}
+set size(M2) {140 1.5 20}
+set size(M3) {86.4 4 18}
+set size(M4) {86.4 4 18}
 set size(M5) {300 4 30}
 set size(M6) {300 4 30}
 set size(M7) {14 4 4}
 set size(M8) {6 0.3 1}
 set size(M9) {6 0.3 1}
 set size(MP) {60 0.3 10}
-set size(MN) {85 4 17}
+set size(MN) {124.8 4 26}
 
 # Miller capacitor sides (um)
-set cm1_side 38.7
-set cm2_side 24.4
+set cm1_side 48.9
+set cm2_side 29.4
 
 # Rows that the stage-2 pair and the stage-1 mirror fold into
 set pair2_rows 3

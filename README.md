@@ -70,6 +70,8 @@ The tests:
 make test
 ```
 
+Other targets: `make layout` draws lsa10_amp into `build/layout/`, `make rules` measures our own layout rules on it, `make sizing` sizes the Miller capacitors on the typical operating point, `make crossings` reruns the crossing corners into `crossings/results.txt`, and `make results` rewrites the table of results above from fresh runs (about two minutes on 8 cores).
+
 `make test` builds the netlists and the layout first, because the rule-script tests read the drawn amplifier. CI (`.ci/run`) builds the netlists from the xschem sources and the layout from its script, runs `make test` and `make rules`, then `signoff run` on every configuration in `signoff/` (the front end, the drawn amplifier and the crossing case), and prints `signoff/pending`.
 
 ![sense testbench at typical](doc/sense_tt.png)
