@@ -84,8 +84,9 @@ Bandwidth at sf_hot
 
 The crossing runs gave 1.26 MHz of closed-loop bandwidth at idle at sf, 125 °C and 1.08 V, below
 the specification's 1.5 MHz. Slow NMOS, heat and the triode output NMOS all lower gmf2 there. The
-locked corners do not reach this crossing, and it is listed in ``signoff/pending`` until the
-corners are closed.
+locked corners do not reach this crossing, so it was listed in ``signoff/pending`` until the
+corners were closed. It is now the locked row of ``signoff/lsa10_crossings.toml``, met at
+2.56 MHz on the extracted amplifier.
 
 Testbench slips
 ---------------
@@ -104,10 +105,11 @@ Loop gain at idle and the headroom chain
 ----------------------------------------
 
 At idle the output sits at 0.1 V and the output NMOS, in moderate inversion with a saturation
-voltage of 0.2 V to 0.28 V, was deep in triode. Its conductance (145 µS to 195 µS) took the output
-stage's gain at idle down to 6 dB to 11 dB, and the loop gain at 10 Hz to 18.5 dB at sf_hot. The
-re-sizing went through these attempts, each run on the parametric schematic at the five locked
-corners, the nine crossings and tt at both supply ends (a scratch sweep, not committed).
+voltage of 0.2 V to 0.28 V, was deep in triode in the first cut. Its conductance (145 µS to
+195 µS) took the output stage's gain at idle down to 6 dB to 11 dB, and the loop gain at 10 Hz to
+18.5 dB at sf_hot. The re-sizing went through these attempts, each run on the parametric schematic
+at the five locked corners, the nine crossings and tt at both supply ends (a scratch sweep, not
+committed).
 
 1. The trial of the review (stage-1 mirror and output NMOS three times wider, stage-2 pair at
    4 µm by 160 µm) raised the idle loop gain to 39 dB to 56 dB, but left 57.6 dB at 60 mV at
@@ -118,23 +120,29 @@ corners, the nine crossings and tt at both supply ends (a scratch sweep, not com
    diode voltage, twice its saturation voltage. A longer pair (1.5 µm to 4 µm) only lowered gm1 and
    the bandwidth (1.57 MHz at ss_hot). A much wider pair (96 µm to 192 µm at 1 µm) raised gm1 but
    took the pair margin at sf_hot to -3 mV and -37 mV, because its source follows its lower Vsg.
-3. With the stage-1 tail at 60 µA and the pair widened with it (same inversion, so the same Vsg),
-   n1 lowered to 0.31 V by a wider mirror and a 4 µm by 300 µm stage-2 pair in deep weak inversion
-   to keep the tail margin, every design target below was met on the schematic.
+3. The stage-1 tail at 60 µA with the pair widened with it (same inversion, so the same Vsg), n1
+   lowered to 0.31 V by a wider mirror, and a 4 µm by 300 µm stage-2 pair in deep weak inversion
+   to keep the tail margin. Every design target below was met on the schematic, but the gain
+   margin of the extracted amplifier was 11.4 dB and the noise stretch row was missed hot.
+4. The stage-1 tail at 100 µA, with the pair (140 µm), the mirror (86.4 µm) and the output NMOS
+   (124.8 µm) scaled with it and the Miller capacitors sized again. This is the present circuit.
 
-The price is gate capacitance on n1 and n1d (4.6 pF each at tt), which Cm1 = 2.25 pF and
-Cm2 = 0.9 pF absorb. Power rose from 0.149 mW to 0.167 mW.
+The price is gate capacitance on n1 and n1d (5.7 pF and 6.4 pF at tt, from ``make sizing``),
+which Cm1 = 3.6 pF and Cm2 = 1.3 pF absorb, and power, which rose from 0.149 mW to 0.239 mW.
 
 Noise at 100 kHz is thermal
 ---------------------------
 
-With gm1 at 0.3 mS, the stage-1 pair gave 16.5 nV/√Hz at the amplifier's input (12.2 of it
-thermal) and the mirror 10.5 (8.8 thermal), read from the devices' noise densities at the typical
-operating point. A mirror with 1.5 and 2.2 times the area moved the total by only 0.3 nV/√Hz to
-0.5 nV/√Hz and cost 5° of phase margin through the n1 capacitance. Raising the stage-1 current from
-40 µA to 60 µA took the total from 25.5 to 23.1 nV/√Hz at tt. At ss_hot the front end still gives
-28.5 nV/√Hz on the extracted amplifier, because the thermal noise grows with temperature and gm1
-falls. That is the second attempt at the noise stretch row, and it stays in ``signoff/pending``.
+In attempt 3 above, with gm1 at 0.3 mS, the stage-1 pair gave 16.5 nV/√Hz at the amplifier's
+input (12.2 of it thermal) and the mirror 10.5 (8.8 thermal), read from the devices' noise
+densities at the typical operating point. A mirror with 1.5 and 2.2 times the area moved the total
+by only 0.3 nV/√Hz to 0.5 nV/√Hz and cost 5° of phase margin through the n1 capacitance. The
+noise stretch row took three attempts:
+
+1. The first cut, 55 µA in the stage-1 tail: 27.6 nV/√Hz at tt and 36.1 at ss_hot.
+2. 60 µA with the pair in moderate inversion: 23.1 at tt, 28.5 at ss_hot on the extracted
+   amplifier, because the thermal noise grows with temperature and gm1 falls.
+3. 100 µA: 19.9 at tt and 24.4 at ss_hot, extracted. The row is now met at every corner.
 
 Bias copy
 ---------
@@ -151,39 +159,42 @@ ss_cold. No row depends on it beyond a little gm2.
 Sizing model against the mirror pole
 ------------------------------------
 
-With 4.6 pF on n1d the stage-1 mirror pole sits near 15 MHz, and the three-node loop of
-``lsa10.nmcf`` leaves it out. At the previous targets (70° and 20 dB) the sizing chose
-Cm1 = 1.75 pF and Cm2 = 0.55 pF, which gave only 9.65 dB of gain margin at ss with bcs passives in
-the scratch sweep. ``make sizing`` now asks for 24 dB, and the record's Cm1 = 2.25 pF and
-Cm2 = 0.9 pF give 12.7 dB at ff_cold on the schematic. Adding the mirror pole to the model
-belongs to the model work.
+With several pF on n1d the stage-1 mirror pole sits near 15 MHz, and the three-node loop of
+``lsa10.nmcf`` leaves it out. In attempt 3, at the first cut's targets (70° and 20 dB), the sizing
+chose Cm1 = 1.75 pF and Cm2 = 0.55 pF, which gave only 9.65 dB of gain margin at ss with bcs
+passives in the scratch sweep. ``make sizing`` now asks the model for 68° and 28 dB, and its
+record (Cm1 = 3.6 pF, Cm2 = 1.3 pF) gives 12.3 dB on the extracted amplifier. These are targets of
+the model, not of the transistors. Adding the mirror pole to the model belongs to the model work.
 
 Layout fits
 -----------
 
 The stage-2 tail's first fingers of 2 µm could not carry the three Metal3 buses of its row (s2,
-n2d and n2) over the diffusion, so MB1, MB2 and M7 went to four fingers of 3.5 µm. The 300 µm
-stage-2 pair makes the cell long and thin (389 µm by 68 µm, 26 268 µm²). Folding that row
-would shorten it and is left for a later revision.
+n2d and n2) over the diffusion, so MB1, MB2 and M7 went to four fingers of 3.5 µm. The first
+drawing of the re-sized amplifier put the 300 µm stage-2 pair in one row, 389 µm by 68 µm. The
+stage-2 pair is now folded into three rows and the stage-1 mirror into two, which gives 229 µm by
+88 µm at the present sizes. The fold needs finger counts that divide by the row count, so the
+mirror has 18 fingers of 4.8 µm rather than 17 of 5 µm. Folding did not lower the wiring
+capacitance. Most of the 210 fF to 220 fF that n1 and n1d carry to ground comes from the many
+fingers of the stage-2 pair and the mirror and their buses, not from wire length.
 
 Extraction
 ----------
 
-The extracted amplifier loses 1.2 dB of gain margin against its schematic (12.68 dB to 11.49 dB
-at ff_cold) and about 2° of phase margin (64.3° to 62.4° at ff_hot, both at 60 mV), from the MIM
-plate parasitics and the wiring (``signoff sim --schematic`` of loop and ``signoff run
-signoff/lsa10.toml``). At ss with bcs passives the crossing run gives 11.42 dB extracted against
-12.64 dB on the schematic, so the gain-margin target of 12 dB holds on the schematic only. The
-specification's 10 dB holds at every corner and crossing.
+The extracted amplifier loses about 1 dB of gain margin (13.27 dB to 12.30 dB at ff_cold) and
+1.7° of phase margin (58.7° to 57.0° at ff_cold) against its schematic, from the MIM plate
+parasitics and the wiring. Its closed-loop bandwidth comes out 2 % higher (2.37 MHz to 2.42 MHz at
+ss_hot idle), which we have not traced further. The figures of both are in the README's table
+(``make results``) and in ``crossings/results.txt``.
 
 Design targets for the corners
 ------------------------------
 
 These targets are tighter than the specification's rows and are held on the schematic at the five
-locked corners and the nine crossings, at idle and at 60 mV. The schematic figures come from
-``signoff sim --schematic`` of dc, loop and ac at the locked corners and from ``make crossings``
-(``crossings/results.txt``); the extracted ones from ``signoff run signoff/lsa10.toml`` and the
-same crossing runs.
+locked corners and the nine crossings, at idle and at 60 mV. The figures come from ``make
+results`` at the locked corners (``signoff sim --schematic`` of each bench for the schematic, and
+``signoff run`` for the extracted amplifier) and from ``make crossings`` at the crossings, on the
+present circuit. The worst of the two sets is given.
 
 .. list-table::
    :header-rows: 1
@@ -193,54 +204,54 @@ same crossing runs.
      - Extracted, worst
      - Met
    * - closed-loop bandwidth at least 2.0 MHz
-     - 2.11 MHz, ss_hot idle
-     - 2.21 MHz, ss_hot idle
+     - 2.37 MHz, ss_hot idle
+     - 2.42 MHz, ss_hot idle
      - yes
    * - phase margin at least 55°
-     - 64.3°, ff_hot 60 mV
-     - 62.4°, ff_hot 60 mV
+     - 58.7°, ff_cold 60 mV
+     - 57.0°, ff_cold 60 mV
      - yes
    * - gain margin at least 12 dB
-     - 12.64 dB, ss_cold_bcs
-     - 11.42 dB, ss_cold_bcs
-     - on the schematic only
+     - 13.27 dB, ff_cold 60 mV
+     - 12.30 dB, ff_cold 60 mV
+     - yes
    * - loop gain at 10 Hz, at least 40 dB at idle
-     - 40.44 dB, sf_hot
-     - 40.44 dB, sf_hot
+     - 40.16 dB, sf_hot
+     - 40.16 dB, sf_hot
      - yes
    * - loop gain at 10 Hz, at least 60 dB at 60 mV
-     - 60.67 dB, ff_hot_lowv
-     - 60.67 dB, ff_hot_lowv
+     - 60.58 dB, ff_hot_lowv
+     - 60.58 dB, ff_hot_lowv
      - yes
    * - pair and tail margins at least 50 mV
-     - 53.9 mV tail, fs_cold; 61.4 mV pair, sf_hot
+     - 52.5 mV tail, fs_cold; 64.7 mV pair, sf_hot
      - the same (dc does not see the capacitances)
      - yes
    * - settling at most 1.0 µs
-     - 0.436 µs, ss_hot
-     - 0.437 µs, ss_hot
+     - 0.523 µs, ff_hot
+     - 0.605 µs, ss_hot
      - yes
    * - bias copy within 10 % of its ratio
      - 0.947 (ss_cold) to 1.098 (ff)
      - the same
      - yes
    * - supply power at most 0.4 mW at tt
-     - 0.167 mW
-     - 0.167 mW
+     - 0.239 mW
+     - 0.239 mW
      - yes
    * - noise stretch row met at tt
-     - 23.1 nV/√Hz
-     - 23.1 nV/√Hz
+     - 19.9 nV/√Hz (24.4 at ss_hot)
+     - 19.9 nV/√Hz (24.4 at ss_hot)
      - yes
 
 Spread of 200 samples at typical
 --------------------------------
 
 One run of the dc testbench with 200 fixed-seed mismatch samples at tt, outside CI
-(``signoff sim signoff/lsa10.toml dc --corner tt --samples 200``, 55 s on 8 cores), gave on the
-extracted amplifier a gain of 9.9527 V/V to 10.056 V/V with a sigma of 0.0192 V/V (3 sigma is
-0.58 % of 10) and an offset of -1.37 mV to +1.36 mV with a sigma of 0.469 mV. The same run with
-``--schematic`` gave 9.9484 V/V to 10.07 V/V (sigma 0.0185 V/V) and -1.49 mV to +1.82 mV (sigma
-0.588 mV). The 40-sample rows give 0.461 mV extracted and 0.667 mV on the schematic. Magic extracts
-every finger as a device of its own, and the schematic draws one mismatch for a whole multi-finger
-device, which may explain part of the difference. We have not checked that.
+(``signoff sim signoff/lsa10.toml dc --corner tt --samples 200``, about a minute on 8 cores), gave
+on the extracted amplifier a gain of 9.9276 V/V to 10.046 V/V with a sigma of 0.0175 V/V (3 sigma
+is 0.53 % of 10) and an offset of -1.40 mV to +1.20 mV with a sigma of 0.394 mV. The same run with
+``--schematic`` gave 9.9484 V/V to 10.071 V/V (sigma 0.0185 V/V) and -1.21 mV to +1.38 mV (sigma
+0.467 mV). The 40-sample row gives 0.345 mV extracted. Magic extracts every finger as a device of
+its own, and the schematic draws one mismatch for a whole multi-finger device, which may explain
+part of the difference. We have not checked that.

@@ -128,7 +128,7 @@ Findings of the second review
        the triode conductance and the lower gmf2 are read from the devices.
      - Covered. On the first cut ``sizing/nmcf_checks.toml`` gave 78.2° at ss_hot idle and 80.4°
        at 0.05 V with gmf2 down from 0.26 mS to 0.08 mS, so the predicted loss did not appear in
-       the model. On the present circuit it gives 68.7° and 64.6°. The case held for the plan (the
+       the model. On the present circuit it gives 66.2° and 61.8°. The case held for the plan (the
        device is in triode at idle), but not its cost.
    * - S3
      - The crossing runs of the plan leave out fast and hot at low supply, and slow MOS with bcs
@@ -160,10 +160,10 @@ Findings of the first cut's measurements
        idle bandwidth to 1.26 MHz at sf_hot.
      - blocked bandwidth at a crossing, thin gain margin
      - n1 lowered to 0.31 V by a wider mirror, the output NMOS copied from it near weak inversion,
-       the stage-2 pair at 4 µm by 300 µm, stage-1 tail at 60 µA. See the design notes.
-     - Covered. The loop testbench prints ``t10_db``. Worst 40.44 dB at idle (sf_hot) and
-       60.67 dB at 60 mV (ff_hot_lowv) on both netlists (``make crossings``). The idle bandwidth
-       at sf_hot is 2.37 MHz extracted, a locked row of ``signoff/lsa10_crossings.toml``.
+       the stage-2 pair at 4 µm by 300 µm, stage-1 tail at 100 µA. See the design notes.
+     - Covered. The loop testbench prints ``t10_db``. Worst 40.16 dB at idle (sf_hot) and
+       60.58 dB at 60 mV (ff_hot_lowv) on both netlists (``make crossings``). The idle bandwidth
+       at sf_hot is 2.56 MHz extracted, a locked row of ``signoff/lsa10_crossings.toml``.
    * - D2
      - Stage 1 gives only about 25 dB.
      - costs loop gain
@@ -180,21 +180,22 @@ Findings of the first cut's measurements
    * - D4
      - Noise stretch missed, 27.6 nV/√Hz at tt.
      - stretch row
-     - The noise is thermal at 100 kHz. The stage-1 current went from 55 µA to 60 µA with the pair
-       in moderate inversion.
-     - Covered at tt (23.1 nV/√Hz). ss_hot gives 28.5 nV/√Hz and stays in ``signoff/pending``.
+     - The noise is thermal at 100 kHz. The stage-1 current went from 55 µA to 100 µA with the
+       pair, the mirror and the output NMOS scaled with it.
+     - Covered. 19.9 nV/√Hz at tt and 24.4 at ss_hot on the extracted amplifier, so the stretch
+       row is met at every corner (``signoff run signoff/lsa10.toml``).
    * - D5
      - Gain spread grows where the loop gain is low (0.057 V/V sigma at sf_hot).
      - costs gain yield
      - The loop gain at idle is 40 dB or more at every corner.
-     - Covered at tt: 200 samples give 0.0192 V/V sigma extracted (design notes). Not rerun at
+     - Covered at tt: 200 samples give 0.0175 V/V sigma extracted (design notes). Not rerun at
        sf_hot.
    * - D6
      - The drawn block loses margin that the schematic does not show.
      - could break a row after drawing
      - Design targets tighter than the rows, met on the schematic at every corner and crossing.
-     - Covered. Extraction costs 1.2 dB of gain margin and about 2° of phase margin; the worst
-       extracted figures are 11.42 dB (ss_cold_bcs) and 62.4° (ff_hot), against 10 dB and 50°.
+     - Covered. Extraction costs about 1 dB of gain margin and 1.7° of phase margin. The worst
+       extracted figures are 12.30 dB and 57.0° (both ff_cold), against 10 dB and 50°.
 
 Findings of the review of the corner and layout plan
 ----------------------------------------------------
@@ -235,7 +236,7 @@ Findings of the review of the corner and layout plan
      - false pass
      - ``lsa10/layout_rules.py`` takes N+ as Activ without pSD, outside NWell, prints what it
        measured for each rule, and fails a rule with nothing to measure unless the layer is absent.
-     - Covered. ``tests/test_layout_rules.py`` finds N+ areas (82), ties and wide-line pairs on the
+     - Covered. ``tests/test_layout_rules.py`` finds N+ areas (100), ties and wide-line pairs on the
        built lsa10_amp; ``make rules`` runs in CI.
    * - L5
      - A mended crossing kept only in the crossing file is never run in CI, and ``make crossings``

@@ -1,6 +1,6 @@
 # lsa10
 
-lsa10 is the low-side current-sense front end of the load-current monitor in a buck and LDO power-management chip on IHP SG13G2. It senses the voltage across a 20 mΩ shunt, amplifies it by 10 around a 0.1 V reference and drives the 5 pF sampling capacitor of the ADC, so the 0 to 60 mV shunt range becomes 0.1 V to 0.7 V at the output. It runs from 1.08 V to 1.32 V over -40 °C to 125 °C on sg13_lv MOS, rppd resistors and cap_cmim capacitors. The amplifier has three stages and is compensated by nested Miller capacitors with a feedforward transconductance stage (NMCF), so it reaches several MHz of closed-loop bandwidth with about 3 pF of compensation.
+lsa10 is the low-side current-sense front end of the load-current monitor in a buck and LDO power-management chip on IHP SG13G2. It senses the voltage across a 20 mΩ shunt, amplifies it by 10 around a 0.1 V reference and drives the 5 pF sampling capacitor of the ADC, so the 0 to 60 mV shunt range becomes 0.1 V to 0.7 V at the output. It runs from 1.08 V to 1.32 V over -40 °C to 125 °C on sg13_lv MOS, rppd resistors and cap_cmim capacitors. The amplifier has three stages and is compensated by nested Miller capacitors with a feedforward transconductance stage (NMCF), so it reaches several MHz of closed-loop bandwidth with about 5 pF of compensation.
 
 ```
  sensep ── R1b ──┬── R2b ── vref (0.1 V)
@@ -31,28 +31,28 @@ The table below is written by `make results` from the `spec/values.csv` files of
 <!-- results: written by make results, do not edit by hand -->
 | Row | Conditions | Limit | Schematic, worst | Extracted, worst | Extracted, typical | Met |
 |---|---|---|---|---|---|---|
-| gain | 5 mV to 60 mV slope, every corner | at least 9.9 and at most 10.1 V/V | 9.992 (ss_hot) | 9.992 (ss_hot) | 9.995 | yes |
-| bandwidth | 5 pF load, idle and 60 mV, every corner | at least 1.5 MHz | 2.114 (ss_hot) | 2.21 (ss_hot) | 3.614 / 4.99 | yes |
-| bandwidth (lsa10_crossings) | sf, 1.08 V, 125 °C, idle and 60 mV | at least 1.5 MHz | 2.269 (sf_hot) | 2.371 (sf_hot) | not run | yes |
-| phase_margin | idle and 60 mV, every corner | at least 50 deg | 64.31 (ff_hot) | 62.44 (ff_hot) | 69.45 / 65.48 | yes |
-| gain_margin | idle and 60 mV, every corner | at least 10 dB | 12.68 (ff_cold) | 11.49 (ff_cold) | 13.7 / 12.49 | yes |
-| amp_phase_margin (lsa10_amp) | drawn amplifier alone, idle and 60 mV, every corner | at least 50 deg | 64.31 (ff_hot) | 62.44 (ff_hot) | 69.45 / 65.48 | yes |
-| settling | 0.6 V step to 0.1 %, both edges, every corner | at most 1.5 us | 0.4357 (ss_hot) | 0.4367 (ss_hot) | 0.3104 / 0.3502 | yes |
-| offset_sigma | 40 mismatch samples, typical | at most 1.5 mV | 0.6671 (tt, sigma of 40 samples) | 0.4613 (tt, sigma of 40 samples) | 0.4613 | yes |
+| gain | 5 mV to 60 mV slope, every corner | at least 9.9 and at most 10.1 V/V | 9.993 (ss_hot) | 9.993 (ss_hot) | 9.995 | yes |
+| bandwidth | 5 pF load, idle and 60 mV, every corner | at least 1.5 MHz | 2.367 (ss_hot) | 2.418 (ss_hot) | 3.822 / 4.756 | yes |
+| bandwidth (lsa10_crossings) | sf, 1.08 V, 125 °C, idle and 60 mV | at least 1.5 MHz | 2.513 (sf_hot) | 2.562 (sf_hot) | not run | yes |
+| phase_margin | idle and 60 mV, every corner | at least 50 deg | 58.73 (ff_cold) | 57.01 (ff_cold) | 63.8 / 60.14 | yes |
+| gain_margin | idle and 60 mV, every corner | at least 10 dB | 13.27 (ff_cold) | 12.3 (ff_cold) | 14.37 / 13.42 | yes |
+| amp_phase_margin (lsa10_amp) | drawn amplifier alone, idle and 60 mV, every corner | at least 50 deg | 58.73 (ff_cold) | 57.01 (ff_cold) | 63.8 / 60.14 | yes |
+| settling | 0.6 V step to 0.1 %, both edges, every corner | at most 1.5 us | 0.5229 (ff_hot) | 0.6047 (ss_hot) | 0.5053 / 0.4779 | yes |
+| offset_sigma | 40 mismatch samples, typical | at most 1.5 mV | 0.5316 (tt, sigma of 40 samples) | 0.3453 (tt, sigma of 40 samples) | 0.3453 | yes |
 | mismatch_yield | 40 mismatch samples, ss at -40 °C and 125 °C | at least 0.975 | 1 (ss_cold, mean of 40 samples) | 1 (ss_cold, mean of 40 samples) | not run | yes |
-| power | typical, 1.2 V, 27 °C | at most 0.8 mW | 0.167 (tt) | 0.167 (tt) | 0.167 | yes |
+| power | typical, 1.2 V, 27 °C | at most 0.8 mW | 0.2391 (tt) | 0.2391 (tt) | 0.2391 | yes |
 | sense_typical | start-up, then the 3 A step, typical | at least 9.9 and at most 10.1 V/V | 9.994 (tt) | 9.994 (tt) | 9.994 | yes |
-| sense | start-up, then the 3 A step, every corner | at least 9.9 and at most 10.1 V/V | 9.988 (ss_hot) | 9.988 (ss_hot) | 9.994 | yes |
+| sense | start-up, then the 3 A step, every corner | at least 9.9 and at most 10.1 V/V | 9.989 (ss_hot) | 9.989 (ss_hot) | 9.994 | yes |
 | model_bandwidth | model against transistors, every corner | at most 15 % | not run | not run | not run | not built |
-| psrr | 100 kHz, input-referred, every corner (stretch) | at least 45 dB | 66.45 (ss_hot) | 67.4 (ss_hot) | 72.98 | yes (stretch) |
-| noise | 100 kHz, network included, every corner (stretch) | at most 25 nV/rtHz | 28.46 (ss_hot) | 28.46 (ss_hot) | 23.1 | no (stretch) |
+| psrr | 100 kHz, input-referred, every corner (stretch) | at least 45 dB | 64.98 (ss_hot) | 64.82 (ss_hot) | 69.49 | yes (stretch) |
+| noise | 100 kHz, network included, every corner (stretch) | at most 25 nV/rtHz | 24.44 (ss_hot) | 24.44 (ss_hot) | 19.86 | yes (stretch) |
 <!-- end of results -->
 
 Open items, misses included, are listed in `signoff/pending`, which CI prints. The crossing runs outside the locked corners (`make crossings`, kept in `crossings/results.txt`) run dc, loop and ac at nine more corners on both netlists. The first cut's miss there (1.26 MHz at sf, 125 °C and 1.08 V) is now a locked row of `signoff/lsa10_crossings.toml`.
 
 ## Layout
 
-lsa10_amp is drawn by `layout/lsa10_amp.tcl`, a Magic script that places the kit's device generators and wires them with explicit paths (`make layout` writes `build/layout/lsa10_amp.gds`). The Miller capacitors sit on the left with their bottom plates on out, a channel of Metal4 verticals carries the shared nets, and four rows hold from the bottom the stage-2 mirror with the output PMOS, the stage-2 pair with its tail, the stage-1 mirror interdigitated with the output NMOS beside it, and the common-centroid input pair with a dummy at each end and its tail. Every NMOS row has a substrate tie strip along its length. `make rules` measures LU.b and the wide-metal spacing rules with our own script (`lsa10/layout_rules.py`), beside the kit's DRC that signoff runs.
+lsa10_amp is drawn by `layout/lsa10_amp.tcl`, a Magic script that places the kit's device generators and wires them with explicit paths (`make layout` writes `build/layout/lsa10_amp.gds`, 229 µm by 88 µm). Cm1 and Cm2 are stacked on the left with their bottom plates on out, and a channel of Metal4 verticals carries the shared nets to the rows on the right. From the bottom these hold the output PMOS with the interdigitated stage-2 mirror and the stage-1 tail, the stage-2 pair folded into three rows in common centroid across them, the stage-1 mirror folded into two rows in common centroid with the output NMOS beside it at the same length and the two halves of the stage-2 tail at the ends, and on top the input pair in common centroid with a dummy at each end. Every NMOS row has its own substrate tie strip and every PMOS row its own n-well and ties. `make rules` measures LU.b and the wide-metal spacing rules with our own script (`lsa10/layout_rules.py`), beside the kit's DRC that signoff runs.
 
 ![lsa10_amp layout](doc/lsa10_amp_layout.png)
 
