@@ -34,7 +34,7 @@ def sense_plot(data, target):
     bottom.plot(time_us, data["shunt"] * 1e3, color="tab:red")
     bottom.set_ylabel("shunt (mV)")
     bottom.set_xlabel("time (us)")
-    _finish(figure, (top, bottom), "lsa10 sense testbench, typical corner, schematic", target)
+    _finish(figure, (top, bottom), "lsa10 sense testbench, typical corner, extracted lsa10_amp", target)
 
 
 def loop_plot(loops, target):
@@ -51,7 +51,7 @@ def loop_plot(loops, target):
     top.set_ylim(-60, 80)
     bottom.set_ylim(-360, 30)
     top.legend(fontsize=8)
-    _finish(figure, (top, bottom), "lsa10 loop gain, typical corner, schematic", target)
+    _finish(figure, (top, bottom), "lsa10 loop gain, typical corner, extracted lsa10_amp", target)
 
 
 def main(argv=None):
