@@ -135,7 +135,7 @@ Noise at 100 kHz is thermal
 
 In attempt 3 above, with gm1 at 0.3 mS, the stage-1 pair gave 16.5 nV/√Hz at the amplifier's
 input (12.2 of it thermal) and the mirror 10.5 (8.8 thermal), read from the devices' noise
-densities at the typical operating point. A mirror with 1.5 and 2.2 times the area moved the total
+densities at the typical operating point of the schematic (a scratch run, not committed). A mirror with 1.5 and 2.2 times the area moved the total
 by only 0.3 nV/√Hz to 0.5 nV/√Hz and cost 5° of phase margin through the n1 capacitance. The
 noise stretch row took three attempts:
 
@@ -148,7 +148,7 @@ Bias copy
 ---------
 
 MB1, MB2 and M7 moved from 1 µm to 4 µm, which alone brought the copy into the PMOS diode from
-1.14 to 1.66 down to 1.01 to 1.13 over the corners. The rest is the drain voltage of MB2, which
+1.14 to 1.66 down to 1.01 to 1.13 over the corners in the scratch sweep of the schematic. The rest is the drain voltage of MB2, which
 follows vbp and the supply. An rppd of 1 µm by 80 µm (about 21 kΩ) now sits between vbp and the
 drain of MB2, so that it drops 0.2 V at 10 µA and MB2 sees close to the diode's own drain voltage.
 The dc testbench prints the copy (``bias_copy``, design ratio 1): 0.947 at ss_cold to 1.098 at

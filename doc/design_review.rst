@@ -235,7 +235,10 @@ Findings of the review of the corner and layout plan
      - A rule script that takes N+ from nSD finds nothing and passes.
      - false pass
      - ``lsa10/layout_rules.py`` takes N+ as Activ without pSD, outside NWell, prints what it
-       measured for each rule, and fails a rule with nothing to measure unless the layer is absent.
+       measured for each rule, and fails LU.b when it finds no N+ in a layout with Activ. A
+       wide-line rule on a metal with no line wide enough for it, or on a metal that is absent,
+       is printed as not applicable with the number of shapes it looked at (M1.f and TM2.bR on
+       lsa10_amp).
      - Covered. ``tests/test_layout_rules.py`` finds N+ areas (100), ties and wide-line pairs on the
        built lsa10_amp; ``make rules`` runs in CI.
    * - L5

@@ -39,5 +39,5 @@ C {lab_pin.sym} 580 -410 0 1 {name=l11 lab=vbp}
 C {lab_pin.sym} 540 -440 0 0 {name=l12 lab=vbp}
 C {lab_pin.sym} 580 -470 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 580 -440 0 1 {name=l14 lab=vdd}
-T {one 10 um finger, the unit of the stage-1 tail (M0 takes six);
+T {one 10 um finger, the unit of the stage-1 tail (M0 takes ten);
 L = 2 um for output resistance and matching} 620 -500 0 0 0.2 0.2 {}
