@@ -24,7 +24,8 @@ ROWS = [
     ("power", "lsa10", "typical, 1.2 V, 27 °C"),
     ("sense_typical", "lsa10", "start-up, then the 3 A step, typical"),
     ("sense", "lsa10", "start-up, then the 3 A step, every corner"),
-    ("model_bandwidth", "lsa10", "model against transistors, every corner"),
+    ("model_bandwidth", "lsa10", "model against transistors, idle and 60 mV, every corner"),
+    ("model_predicted_bandwidth", "targets", "the model's own bandwidth, idle and 60 mV, every corner"),
     ("psrr", "lsa10", "100 kHz, input-referred, every corner (stretch)"),
     ("noise", "lsa10", "100 kHz, network included, every corner (stretch)"),
 ]
