@@ -10,8 +10,10 @@ import tomllib
 
 import numpy as np
 
-REQUIRED = ("gm1", "gm2", "gml", "gmf2", "go1", "go2", "gol",
-            "c_n1", "c_n1d", "c_n2", "c_out", "cl", "beta")
+from lsa10 import measure, model
+
+CONDUCTANCES = ("gm1", "gm2", "gml", "gmf2", "gm3", "gm4", "go1", "go2", "gol")
+REQUIRED = CONDUCTANCES + ("c_n1", "c_n1d", "c_n2", "c_out", "cl", "beta")
 TEXT_NAMES = ("corner",)
 
 WIRE_N1 = 20e-15
@@ -94,14 +96,22 @@ def read_op(path):
 
 
 def loop_params(op, wire_n1=WIRE_N1, wire_n2=WIRE_N2, wire_out=WIRE_OUT, add_n1=0.0):
-    params = {name: op[name] for name in ("gm1", "gm2", "gml", "gmf2", "go1", "go2", "gol", "beta")}
-    params["c1"] = op["c_n1"] + wire_n1 + add_n1
-    params["c2"] = op["c_n2"] + wire_n2
-    params["cout"] = op["c_out"] + op["cl"] + wire_out
-    for name in ("c1", "c2", "cout"):
+    params = {name: op[name] for name in CONDUCTANCES + ("c_n1d", "cl", "beta")}
+    params["c_n1"] = op["c_n1"] + wire_n1 + add_n1
+    params["c_n2"] = op["c_n2"] + wire_n2
+    params["c_out"] = op["c_out"] + wire_out
+    for name in ("c_n1", "c_n2", "c_out"):
         if params[name] <= 0:
             raise ValueError(f"{name} = {params[name]} is not positive after the wire estimates")
+
+    # The operating point has no reading of the input pins, the tail, the mirror's gate-drain
+    # overlap or the stage-2 transcapacitance, so the loop takes them as zero.
+    params.update(c_inp=0.0, c_inn=0.0, c_tail=0.0, c_gd4=0.0, c_s2=0.0)
     return params
+
+
+def total_out(params):
+    return params["c_out"] + params["cl"]
 
 
 # closed form
@@ -122,112 +132,34 @@ def closed_form(gm1, gm2, gml, gmf2, cl, beta):
     }
 
 
-# loop gain
+# loop gain and its figures
 
 def sweep(points_per_decade=POINTS_PER_DECADE):
     return np.logspace(1, 10, 9 * points_per_decade + 1)
 
 
-def loop_gain(freqs, params, cm1, cm2):
-    s = 2j * np.pi * np.asarray(freqs, dtype=float)
-    cm1 = np.asarray(cm1, dtype=float)[..., None]
-    cm2 = np.asarray(cm2, dtype=float)[..., None]
-    p = params
-
-    # nodal admittance matrix, rows n1, n2, out
-    y11 = p["go1"] + s * (p["c1"] + cm1)
-    y13 = -s * cm1
-    y21 = -p["gm2"]
-    y22 = p["go2"] + s * (p["c2"] + cm2)
-    y23 = -s * cm2
-    y31 = p["gmf2"] - s * cm1
-    y32 = p["gml"] - s * cm2
-    y33 = p["gol"] + s * (p["cout"] + cm1 + cm2)
-
-    # Cramer's rule for vo with -gm1*vin driving n1
-    minor = y21 * y32 - y22 * y31
-    det = y11 * (y22 * y33 - y23 * y32) + y13 * minor
-    gain = -p["gm1"] * minor / det
-
-    return p["beta"] * gain
-
-
-# figures of merit
-
-def _interpolate(values, index, fraction):
-    rows = np.arange(values.shape[0])
-    return values[rows, index] + fraction * (values[rows, index + 1] - values[rows, index])
-
-
-def _figures(freqs, t):
-    # The unwrap starts from the wrapped phase at the lowest frequency, so the sweep
-    # must begin where the phase of T is still above -180.
-    log_f = np.broadcast_to(np.log10(freqs), t.shape)
-    log_mag = np.log10(np.abs(t))
-    phase = np.degrees(np.unwrap(np.angle(t), axis=-1))
-    rows = np.arange(t.shape[0])
-    steps = t.shape[1] - 1
-
-    # last fall of |T| through 1
-    falls = (log_mag[:, :-1] >= 0) & (log_mag[:, 1:] < 0)
-    crossed = falls.any(axis=1)
-    index = steps - 1 - np.argmax(falls[:, ::-1], axis=1)
-    fraction = log_mag[rows, index] / (log_mag[rows, index] - log_mag[rows, index + 1])
-    fc = 10 ** _interpolate(log_f, index, fraction)
-    pm = 180 + _interpolate(phase, index, fraction)
-    fc = np.where(crossed, fc, np.nan)
-    pm = np.where(crossed, pm, np.nan)
-
-    # first fall of the phase through -180
-    falls = (phase[:, :-1] > -180) & (phase[:, 1:] <= -180)
-    found = falls.any(axis=1)
-    index = np.argmax(falls, axis=1)
-    fraction = (phase[rows, index] + 180) / (phase[rows, index] - phase[rows, index + 1])
-    gm = -20 * _interpolate(log_mag, index, fraction)
-    gm = np.where(found, gm, np.nan)
-
-    return pm, gm, fc
-
-
-def _bandwidth(freqs, t):
-    log_f = np.broadcast_to(np.log10(freqs), t.shape)
-    closed = np.abs(t / (1 + t))
-    level = np.log10(closed / closed[:, :1]) + 0.5 * math.log10(2)
-    rows = np.arange(t.shape[0])
-
-    falls = (level[:, :-1] >= 0) & (level[:, 1:] < 0)
-    found = falls.any(axis=1)
-    index = np.argmax(falls, axis=1)
-    fraction = level[rows, index] / (level[rows, index] - level[rows, index + 1])
-    bw = 10 ** _interpolate(log_f, index, fraction)
-    return np.where(found, bw, np.nan)
-
-
-def _scalar(value):
-    value = float(value)
-    return None if math.isnan(value) else value
-
-
-def loop_figures(freqs, t):
-    t = np.asarray(t, dtype=complex)
-    if t.ndim != 1 or t.shape != np.shape(freqs):
-        raise ValueError("loop_figures takes one sweep of T at the given frequencies")
-    pm, gm, fc = _figures(np.asarray(freqs, dtype=float), t[None, :])
-    return {"pm_deg": _scalar(pm[0]), "gm_db": _scalar(gm[0]), "fc_hz": _scalar(fc[0])}
-
-
-def closed_loop_bw(freqs, t):
-    t = np.asarray(t, dtype=complex)
-    if t.ndim != 1 or t.shape != np.shape(freqs):
-        raise ValueError("closed_loop_bw takes one sweep of T at the given frequencies")
-    return _scalar(_bandwidth(np.asarray(freqs, dtype=float), t[None, :])[0])
+def amplifier(params, cm1, cm2):
+    a = {name: params[name] for name in model.AMPLIFIER if name not in ("cm1", "cm2")}
+    a["cm1"] = float(cm1)
+    a["cm2"] = float(cm2)
+    return a
 
 
 def evaluate(params, cm1, cm2, freqs=None):
     freqs = sweep() if freqs is None else freqs
-    t = loop_gain(freqs, params, cm1, cm2)
-    figures = loop_figures(freqs, t)
-    figures["bw_hz"] = closed_loop_bw(freqs, t)
+    t = model.ideal_loop_gain(amplifier(params, cm1, cm2), params["beta"], params["cl"], freqs)
+    loop = measure.loop_figures(freqs, t)
+
+    # A phase that never reaches -180 deg sets no gain margin.
+    figures = {
+        "pm_deg": loop["pm_deg"] if loop["crossing"] else None,
+        "gm_db": None if loop["gm_bound"] else loop["gm_db"],
+        "fc_hz": loop["fc_hz"] if loop["crossing"] else None,
+    }
+    try:
+        figures["bw_hz"] = measure.bandwidth(freqs, t / (1 + t))
+    except measure.MeasureError:
+        figures["bw_hz"] = None
     return figures
 
 
@@ -253,20 +185,17 @@ def best_pair(cm1, cm2, pm, gm, bw, pm_target=PM_TARGET, gm_target=GM_TARGET):
 def _grid_figures(params, cm1_values, cm2_values, freqs):
     cm1, cm2 = (grid.ravel() for grid in np.meshgrid(cm1_values, cm2_values, indexing="ij"))
     pm, gm, bw = (np.empty(cm1.size) for _ in range(3))
-
-    # blocks of pairs keep the memory use to tens of megabytes
-    for start in range(0, cm1.size, 256):
-        block = slice(start, start + 256)
-        t = loop_gain(freqs, params, cm1[block], cm2[block])
-        pm[block], gm[block], _ = _figures(freqs, t)
-        bw[block] = _bandwidth(freqs, t)
+    for index, pair in enumerate(zip(cm1, cm2)):
+        figures = evaluate(params, *pair, freqs)
+        pm[index], gm[index], bw[index] = (math.nan if figures[name] is None else figures[name]
+                                           for name in ("pm_deg", "gm_db", "bw_hz"))
     return cm1, cm2, pm, gm, bw
 
 
 def size(params, pm_target=PM_TARGET, gm_target=GM_TARGET):
     try:
         reference = closed_form(params["gm1"], params["gm2"], params["gml"], params["gmf2"],
-                                params["cout"], params["beta"])
+                                total_out(params), params["beta"])
     except ValueError as error:
         raise SizingRefused(str(error)) from None
     freqs = sweep()
@@ -349,8 +278,8 @@ def record_text(op_name, op, params, result, wires):
         if name in op:
             lines.append(f"{name} = {_toml_value(op[name])}")
 
-    used = {name: params[name] for name in ("gm1", "gm2", "gml", "gmf2", "go1", "go2", "gol",
-                                            "beta", "c1", "c2", "cout")}
+    used = {name: params[name] for name in CONDUCTANCES + ("beta",)}
+    used.update(c1=params["c_n1"], c2=params["c_n2"], cout=total_out(params))
     used.update({name: op[name] for name in ("c_n1", "c_n1d", "c_n2", "c_out", "cl")})
     used.update(wires)
     lines += ["", "[used]"] + [f"{name} = {_toml_value(value)}" for name, value in used.items()]
@@ -404,6 +333,16 @@ def main(argv=None):
         print(f"nmcf: {error}", file=sys.stderr)
         return 1
 
+    # A loop that cannot be measured, such as one whose phase starts far from 0, is an error
+    # of the operating point and not a refusal.
+    try:
+        return _run(args, op, params)
+    except measure.MeasureError as error:
+        print(f"nmcf: {error}", file=sys.stderr)
+        return 1
+
+
+def _run(args, op, params):
     # another operating point on a finished sizing
     if args.check is not None:
         try:

@@ -19,6 +19,7 @@ op
 * transconductances and output conductances
 let gm1 = @n.xdut.xamp.xs1.xm2.nsg13_lv_pmos[gm]
 let gm3 = @n.xdut.xamp.xs1.xm3.nsg13_lv_nmos[gm]
+let gm4 = @n.xdut.xamp.xs1.xm4.nsg13_lv_nmos[gm]
 let gm2 = @n.xdut.xamp.xs2.xm6.nsg13_lv_nmos[gm]
 let gml = @n.xdut.xamp.xout.xmp.nsg13_lv_pmos[gm]
 let gmf2 = @n.xdut.xamp.xout.xmn.nsg13_lv_nmos[gm]
@@ -35,6 +36,6 @@ let c_out = @n.xdut.xamp.xout.xmp.nsg13_lv_pmos[cdd] + @n.xdut.xamp.xout.xmn.nsg
 let cl = 5e-12
 let beta = 1/11
 
-print gm1 gm2 gml gmf2 gm3 go1 go2 gol c_n1 c_n1d c_n2 c_out cl beta > values.txt
+print gm1 gm2 gml gmf2 gm3 gm4 go1 go2 gol c_n1 c_n1d c_n2 c_out cl beta > values.txt
 .endc
 .end

@@ -7,7 +7,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from lsa10 import nmcf
+from lsa10 import measure, model, nmcf
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "nmcf")
@@ -20,10 +20,6 @@ def case(name):
 def run_cli(*args):
     return subprocess.run([sys.executable, "-m", "lsa10.nmcf", *args], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
-
-
-def one_pole(freqs, a0=1000.0, fp=1e3, order=1):
-    return a0 / (1 + 1j * freqs / fp) ** order
 
 
 # closed form
@@ -50,75 +46,112 @@ def test_closed_form_beta_and_zero_condition():
 
 # loop model
 
-def test_loop_gain_matches_nodal_solve():
+def typical_amplifier(cm1, cm2):
+    return {"gm1": 3e-4, "gm2": 1.2e-4, "gml": 3e-4, "gmf2": 3e-4, "gm3": 2.5e-4, "gm4": 2.4e-4,
+            "go1": 2e-6, "go2": 1e-6, "gol": 2e-5,
+            "c_inp": 0.0, "c_inn": 0.0, "c_tail": 0.0, "c_gd4": 0.0, "c_s2": 0.0,
+            "c_n1d": 0.2e-12, "c_n1": 1.02e-12, "c_n2": 0.32e-12, "c_out": 0.35e-12,
+            "cm1": cm1, "cm2": cm2}
+
+
+def test_amplifier_symbols_from_the_operating_point():
     params = nmcf.loop_params(nmcf.read_op(case("typical_op.txt")))
-    freqs = np.array([10.0, 1e5, 3e6, 1e8])
-    cm1, cm2 = 1.3e-12, 0.6e-12
-    t = nmcf.loop_gain(freqs, params, cm1, cm2)
-
-    p = params
-    for f, value in zip(freqs, t):
-        s = 2j * math.pi * f
-        y = np.array([
-            [p["go1"] + s * (p["c1"] + cm1), 0, -s * cm1],
-            [-p["gm2"], p["go2"] + s * (p["c2"] + cm2), -s * cm2],
-            [p["gmf2"] - s * cm1, p["gml"] - s * cm2, p["gol"] + s * (p["cout"] + cm1 + cm2)],
-        ])
-        vo = np.linalg.solve(y, np.array([-p["gm1"], 0, 0]))[2]
-        assert value == pytest.approx(p["beta"] * vo, rel=1e-9)
-
-    dc = p["beta"] * p["gm1"] * (p["gm2"] * p["gml"] + p["go2"] * p["gmf2"]) / (p["go1"] * p["go2"] * p["gol"])
-    low = nmcf.loop_gain(np.array([1e-3]), params, cm1, cm2)[0]
-    assert low.real == pytest.approx(dc, rel=1e-3)
-    assert abs(low.imag) < 1e-3 * dc
+    a = nmcf.amplifier(params, 1.3e-12, 0.6e-12)
+    expected = typical_amplifier(1.3e-12, 0.6e-12)
+    assert set(a) == set(model.AMPLIFIER)
+    for name, value in expected.items():
+        assert a[name] == pytest.approx(value, rel=1e-9, abs=1e-30), name
+    assert params["cl"] == 5e-12
+    assert params["beta"] == pytest.approx(1 / 11)
 
 
-# loop figures
+def test_loop_gain_at_dc():
+    # n1d sits at gm1/(2 gm3), n1 takes both halves of the pair through the mirror, and
+    # stage 2 amplifies n1 against n1d.
+    params = nmcf.loop_params(nmcf.read_op(case("typical_op.txt")))
+    a = nmcf.amplifier(params, 1.3e-12, 0.6e-12)
+    t = model.ideal_loop_gain(a, params["beta"], params["cl"], np.array([1e-3]))[0]
 
-def test_one_pole_figures():
+    v1d = 3e-4 / (2 * 2.5e-4)
+    v1 = -(3e-4 / 2 + 2.4e-4 * v1d) / 2e-6
+    v2 = 1.2e-4 * (v1 - v1d) / 1e-6
+    dc = -(3e-4 * v1 + 3e-4 * v2) / 2e-5 / 11
+    assert t.real == pytest.approx(dc, rel=1e-3)
+    assert abs(t.imag) < 1e-3 * dc
+
+
+def shared_figures(a, beta, cl, freqs):
+    t = model.ideal_loop_gain(a, beta, cl, freqs)
+    loop = measure.loop_figures(freqs, t)
+    return loop, measure.bandwidth(freqs, t / (1 + t))
+
+
+@pytest.mark.parametrize("cm1, cm2", [(1.3e-12, 0.6e-12), (0.6e-12, 1.3e-12), (3e-12, 1e-12)])
+def test_candidate_figures_are_the_shared_ones(cm1, cm2):
+    params = nmcf.loop_params(nmcf.read_op(case("typical_op.txt")))
     freqs = nmcf.sweep()
-    figures = nmcf.loop_figures(freqs, one_pole(freqs))
+    figures = nmcf.evaluate(params, cm1, cm2, freqs)
+    loop, bw = shared_figures(typical_amplifier(cm1, cm2), 1 / 11, 5e-12, freqs)
+
+    assert loop["crossing"] and not loop["gm_bound"]
+    assert figures["pm_deg"] == pytest.approx(loop["pm_deg"], rel=1e-6)
+    assert figures["gm_db"] == pytest.approx(loop["gm_db"], rel=1e-6)
+    assert figures["fc_hz"] == pytest.approx(loop["fc_hz"], rel=1e-6)
+    assert figures["bw_hz"] == pytest.approx(bw, rel=1e-6)
+
+    # the search's grid goes through the same figures
+    grid = nmcf._grid_figures(params, [cm1], [cm2], freqs)
+    assert grid[2][0] == figures["pm_deg"]
+    assert grid[3][0] == figures["gm_db"]
+    assert grid[4][0] == figures["bw_hz"]
+
+
+def test_mirror_pole_costs_margin():
+    params = nmcf.loop_params(nmcf.read_op(case("typical_op.txt")))
+    fast = nmcf.evaluate(params, 1.2e-12, 0.45e-12)
+    params["c_n1d"] = 5e-12
+    slow = nmcf.evaluate(params, 1.2e-12, 0.45e-12)
+    assert slow["pm_deg"] < fast["pm_deg"] - 5
+    assert slow["gm_db"] < fast["gm_db"] - 1
+
+
+def one_pole(freqs, a0=1000.0, fp=1e3):
+    return a0 / (1 + 1j * np.asarray(freqs) / fp)
+
+
+def test_no_phase_crossing_sets_no_gain_margin(monkeypatch):
+    params = nmcf.loop_params(nmcf.read_op(case("typical_op.txt")))
+    monkeypatch.setattr(nmcf.model, "ideal_loop_gain", lambda a, beta, cl, freqs: one_pole(freqs))
+    figures = nmcf.evaluate(params, 1e-12, 1e-12)
+    assert figures["gm_db"] is None
     assert figures["fc_hz"] == pytest.approx(1e6, rel=0.01)
     assert figures["pm_deg"] == pytest.approx(90.06, abs=0.5)
-    assert figures["gm_db"] is None
+    assert figures["bw_hz"] == pytest.approx(1e3 * 1001, rel=0.01)
+    assert nmcf.check(params, 1e-12, 1e-12)["gm_db"] is None
 
 
-def test_three_poles_margin_is_negative():
-    freqs = nmcf.sweep()
-    figures = nmcf.loop_figures(freqs, one_pole(freqs, order=3))
-    fc = 1e3 * math.sqrt(1000 ** (2 / 3) - 1)
-    assert figures["fc_hz"] == pytest.approx(fc, rel=0.01)
-    assert figures["pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(fc / 1e3)), abs=0.5)
-    assert figures["pm_deg"] < 0
-    assert figures["gm_db"] == pytest.approx(-20 * math.log10(1000 / 8), abs=0.2)
-
-
-def test_no_crossing():
-    freqs = nmcf.sweep()
-    figures = nmcf.loop_figures(freqs, one_pole(freqs, a0=0.5))
+def test_no_gain_crossing(monkeypatch):
+    params = nmcf.loop_params(nmcf.read_op(case("typical_op.txt")))
+    monkeypatch.setattr(nmcf.model, "ideal_loop_gain", lambda a, beta, cl, freqs: one_pole(freqs, a0=0.5))
+    figures = nmcf.evaluate(params, 1e-12, 1e-12)
     assert figures["pm_deg"] is None
     assert figures["fc_hz"] is None
+    with pytest.raises(nmcf.SizingRefused, match="no 0 dB crossing"):
+        nmcf.check(params, 1e-12, 1e-12)
 
 
-def test_last_gain_crossing_and_first_phase_crossing():
-    # |T| falls through 1 near 3.2 kHz, rises again and falls for good near 170 kHz.
-    # The phase passes -180 near 616 Hz and again above 100 kHz.
-    freqs = nmcf.sweep()
-    log_f = np.log10(freqs)
-    mag = 10 ** np.interp(log_f, [1, 3, 4, 5, 6, 10], np.log10([2, 2, 0.5, 2, 0.1, 1e-5]))
-    phase = np.interp(log_f, [1, 3, 4, 5, 6, 10], [-10, -200, -150, -100, -270, -270])
-    figures = nmcf.loop_figures(freqs, mag * np.exp(1j * np.radians(phase)))
+def test_inverted_loop_is_an_error(monkeypatch, tmp_path):
+    params = nmcf.loop_params(nmcf.read_op(case("typical_op.txt")))
+    monkeypatch.setattr(nmcf.model, "ideal_loop_gain", lambda a, beta, cl, freqs: -one_pole(freqs))
+    with pytest.raises(measure.MeasureError, match="sign"):
+        nmcf.evaluate(params, 1e-12, 1e-12)
 
-    fc = 10 ** (5 + math.log10(2) / (math.log10(2) + 1))
-    assert figures["fc_hz"] == pytest.approx(fc, rel=0.01)
-    assert figures["pm_deg"] == pytest.approx(180 + np.interp(math.log10(fc), [5, 6], [-100, -270]), abs=0.5)
-    assert figures["gm_db"] == pytest.approx(-20 * math.log10(2), abs=0.1)
+    record = tmp_path / "nmcf.toml"
+    assert nmcf.main([case("typical_op.txt"), "-o", str(record)]) == 1
+    assert not record.exists()
 
 
-def test_closed_loop_bandwidth_one_pole():
-    freqs = nmcf.sweep()
-    assert nmcf.closed_loop_bw(freqs, one_pole(freqs)) == pytest.approx(1e3 * 1001, rel=0.01)
-
+# search
 
 def test_best_pair_order_and_ties():
     pm = [70, 70, 50]
@@ -157,7 +190,9 @@ def test_typical_record(tmp_path):
     assert data["used"]["c1"] == pytest.approx(1e-12 + 20e-15)
     assert data["used"]["cout"] == pytest.approx(5.3e-12 + 50e-15)
     assert data["closed_form"]["zero_condition"] is True
-    assert data["extra"]["gm3"] == pytest.approx(2.5e-4)
+    assert data["used"]["gm3"] == pytest.approx(2.5e-4)
+    assert data["used"]["gm4"] == pytest.approx(2.4e-4)
+    assert "extra" not in data
 
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(printed["cm1_pf"]) == pytest.approx(data["cm1_f"] * 1e12, rel=1e-3)
@@ -199,6 +234,7 @@ def test_refusal_on_command_line(tmp_path):
 
 @pytest.mark.parametrize("name, problem", [
     ("missing_gm2.txt", "gm2"),
+    ("missing_gm4.txt", "gm4"),
     ("garbled_line.txt", "go2"),
     ("gm1_abc.txt", "abc"),
     ("negative_cap.txt", "c_n2"),
@@ -208,6 +244,14 @@ def test_refusal_on_command_line(tmp_path):
 def test_bad_operating_point(name, problem):
     with pytest.raises(nmcf.OpFileError, match=problem):
         nmcf.read_op(case(name))
+
+
+def test_operating_point_deck_prints_every_required_name():
+    with open(os.path.join(ROOT, "sizing", "op.sp")) as handle:
+        prints = [line.split() for line in handle if line.startswith("print ")]
+    assert len(prints) == 1
+    assert prints[0][-2:] == [">", "values.txt"]
+    assert set(nmcf.REQUIRED) <= set(prints[0][1:-2])
 
 
 def test_missing_file(tmp_path):
