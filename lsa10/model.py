@@ -241,15 +241,15 @@ def network_offset(n, vref):
     return (out_zero - vref) / ratio(n)
 
 
+def referred_offset(vos_amplifier, noise_gain, ideal, vos_network):
+    """Offset at the shunt input: the amplifier's times the noise gain over the signal gain, plus the network's."""
+    return vos_amplifier * noise_gain / ideal + vos_network
+
+
 def input_offset(vos_amplifier, n, vref):
-    """Offset at the shunt input: the amplifier's, times the noise gain over the signal gain, plus the network's."""
+    """vos_amplifier is the pair's and the mirror's mismatch, with the later stages' share, at the amplifier input."""
     noise_gain = (n["r1a"] + n["r2a"]) / n["r1a"]
-    return vos_amplifier * noise_gain / ratio(n) + network_offset(n, vref)
-
-
-def stage1_offset(dv_pair, dv_mirror, gm1, gm3):
-    """Pair and mirror mismatch referred to the amplifier input (V)."""
-    return dv_pair + gm3 / gm1 * dv_mirror
+    return referred_offset(vos_amplifier, noise_gain, ratio(n), network_offset(n, vref))
 
 
 def network_noise(n, temp_c):

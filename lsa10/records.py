@@ -90,7 +90,7 @@ def model_samples(parameters, blocks):
     noise_gain = (network["r1a"] + network["r2a"]) / network["r1a"]
     ratio = blocks["net_gain_vv"]
     gain = model.closed_loop_gain(ratio, t0)
-    offset = blocks["amp_vos_mv"] * noise_gain / ratio + blocks["net_offset_mv"]
+    offset = model.referred_offset(blocks["amp_vos_mv"], noise_gain, ratio, blocks["net_offset_mv"])
     return gain, offset
 
 
