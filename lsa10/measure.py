@@ -451,6 +451,20 @@ def _run_step(args):
     return lines
 
 
+def _run_overload(args):
+    _same_count(args.edges, args.stops, "--stops")
+    lines = []
+    for name in args.files:
+        waves = read_wrdata(_resolve(name, args.dir))
+        time, wave = waves["time"], waves[args.column]
+        for edge, stop in zip(args.edges, args.stops):
+            try:
+                lines.append(("recover_us", settling(time, wave, edge, stop, args.band) * 1e6))
+            except NotSettled as error:
+                raise MeasureError(f"{name}: no recovery after the edge at {edge:g} s ({error})") from None
+    return lines
+
+
 def _run_sense(args):
     _same_count(args.edges, args.before, "--before")
     lines = []
@@ -525,6 +539,14 @@ def _parser():
     step.add_argument("--stops", type=_times, required=True)
     step.add_argument("--band", type=float, required=True)
     step.set_defaults(run=_run_step)
+
+    overload = kinds.add_parser("overload", parents=[common])
+    overload.add_argument("files", nargs="+")
+    overload.add_argument("--column", default="out")
+    overload.add_argument("--edges", type=_times, required=True)
+    overload.add_argument("--stops", type=_times, required=True)
+    overload.add_argument("--band", type=float, required=True)
+    overload.set_defaults(run=_run_overload)
 
     sense = kinds.add_parser("sense", parents=[common])
     sense.add_argument("files", nargs="+")

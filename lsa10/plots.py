@@ -54,6 +54,52 @@ def loop_plot(loops, target):
     _finish(figure, (top, bottom), "lsa10 loop gain, typical corner, extracted lsa10_amp", target)
 
 
+def response_plot(responses, target):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6.0, 4.0), dpi=100)
+    for label, data in responses:
+        axis.semilogx(data["frequency"], 20 * np.log10(np.abs(data["h"])), label=label)
+    axis.axhline(20 - 10 * np.log10(2), color="black", linewidth=0.6, linestyle="--")
+    axis.set_xlim(1e3, 1e9)
+    axis.set_ylim(-40, 30)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("|out / (sensep - sensen)| (dB)")
+    axis.set_title("lsa10 closed-loop response at idle, 5 pF load, extracted lsa10_amp", fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def step_plot(steps, edge, stop, band, target):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.0), dpi=100)
+    for label, data in steps:
+        time, out = data["time"], data["vout"]
+        top.plot(time * 1e6, out, label=label)
+        tail = (time >= stop - 0.1 * (stop - edge)) & (time <= stop)
+        after = (time >= edge) & (time <= stop)
+        bottom.plot((time[after] - edge) * 1e6, (out[after] - np.mean(out[tail])) * 1e3, label=label)
+    for level in (-band, band):
+        bottom.axhline(level * 1e3, color="black", linewidth=0.6, linestyle="--")
+    top.set_ylabel("out (V)")
+    top.set_xlabel("time (us)")
+    top.legend(fontsize=8)
+    bottom.set_xlim(0, 1.5)
+    bottom.set_ylim(-5 * band * 1e3, 5 * band * 1e3)
+    bottom.set_ylabel("out - final (mV)")
+    bottom.set_xlabel("time after the rising edge (us)")
+    _finish(figure, (top, bottom), "lsa10 0 to 60 mV shunt step, 5 pF load, extracted lsa10_amp", target)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lsa10.plots")
     parser.add_argument("kind", choices=["sense", "loop"])

@@ -469,3 +469,76 @@ def test_module_missing_file_fails():
     assert result.returncode != 0
     assert result.stdout == ""
     assert len(result.stderr.splitlines()) == 1
+
+
+# overload
+
+OVERLOAD_TIME = np.linspace(0, 28e-6, 14001)
+OVERLOAD_EDGES = "9.05e-6,21.05e-6"
+OVERLOAD_STOPS = "16e-6,28e-6"
+
+
+def overload_run(high_tau, low_tau):
+    # 0.4 V, clipped at 1.2 V, back from 9.05 us, clipped at 0 V, back from 21.05 us
+    t = OVERLOAD_TIME
+    out = np.full(t.shape, 0.4)
+    out[t >= 4.01e-6] = 1.2
+    after = t >= 9.05e-6
+    out[after] = 0.4 + 0.8 * np.exp(-(t[after] - 9.05e-6) / high_tau)
+    out[t >= 16.01e-6] = 0.0
+    after = t >= 21.05e-6
+    out[after] = 0.4 - 0.4 * np.exp(-(t[after] - 21.05e-6) / low_tau)
+    return out
+
+
+def write_overload(folder, out, name="overload.txt"):
+    rows = "".join(f" {time:.8e}  {value:.8e}\n" for time, value in zip(OVERLOAD_TIME, out))
+    (folder / name).write_text(" time            vout           \n" + rows)
+    return name
+
+
+@pytest.mark.parametrize("high_tau, low_tau", [(100e-9, 200e-9), (200e-9, 100e-9)])
+def test_cli_overload_in_edge_order(capsys, tmp_path, high_tau, low_tau):
+    name = write_overload(tmp_path, overload_run(high_tau, low_tau))
+    code, figures, _ = cli(capsys, "overload", name, "--dir", tmp_path, "--column", "vout",
+                           "--edges", OVERLOAD_EDGES, "--stops", OVERLOAD_STOPS, "--band", "0.6e-3")
+    assert code == 0
+    expected = [high_tau * math.log(0.8 / 0.6e-3) * 1e6, low_tau * math.log(0.4 / 0.6e-3) * 1e6]
+    assert figures == [("recover_us", pytest.approx(expected[0], rel=0.02)),
+                       ("recover_us", pytest.approx(expected[1], rel=0.02))]
+
+
+def test_cli_overload_still_ringing_fails(capsys, tmp_path):
+    out = overload_run(100e-9, 100e-9) + 2e-3 * np.sin(2 * np.pi * 5e6 * OVERLOAD_TIME)
+    name = write_overload(tmp_path, out)
+    code, figures, err = cli(capsys, "overload", name, "--dir", tmp_path, "--column", "vout",
+                             "--edges", OVERLOAD_EDGES, "--stops", OVERLOAD_STOPS, "--band", "0.6e-3")
+    assert code != 0
+    assert figures == []
+    assert "9.05e-06" in err
+
+
+def test_cli_overload_edges_and_stops_must_pair(capsys, tmp_path):
+    name = write_overload(tmp_path, overload_run(100e-9, 100e-9))
+    code, figures, _ = cli(capsys, "overload", name, "--dir", tmp_path, "--column", "vout",
+                           "--edges", OVERLOAD_EDGES, "--stops", "16e-6", "--band", "0.6e-3")
+    assert (code, figures) == (1, [])
+
+
+@pytest.mark.parametrize("name", ["nothere.txt", "bad_field.txt", "no_header.txt", "empty.txt"])
+def test_cli_overload_bad_file_fails(cases, capsys, name):
+    code, figures, err = cli(capsys, "overload", name, "--edges", OVERLOAD_EDGES,
+                             "--stops", OVERLOAD_STOPS, "--band", "0.6e-3")
+    assert code != 0
+    assert figures == []
+    assert len(err.splitlines()) == 1
+
+
+def test_cli_overload_garbled_line_fails(capsys, tmp_path):
+    name = write_overload(tmp_path, overload_run(100e-9, 100e-9))
+    lines = (tmp_path / name).read_text().splitlines()
+    lines[5000] = lines[5000].replace("e-", "x-", 1)
+    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    code, figures, _ = cli(capsys, "overload", name, "--dir", tmp_path, "--column", "vout",
+                           "--edges", OVERLOAD_EDGES, "--stops", OVERLOAD_STOPS, "--band", "0.6e-3")
+    assert (code, figures) == (1, [])

@@ -1,0 +1,609 @@
+lsa10 datasheet
+===============
+
+lsa10 is the low-side current-sense front end of the load-current monitor in a buck and LDO
+power-management chip on IHP SG13G2. It amplifies the voltage across a 20 mΩ shunt by 10 around a
+0.1 V reference and drives the 5 pF sampling capacitor of the ADC directly, so 0 to 60 mV across
+the shunt (0 to 3 A) becomes 0.1 V to 0.7 V at out::
+
+    out = vref + 10 (sensep - sensen)
+
+The gain is set by a difference network of 22 identical rppd segments (R1 is one segment of about
+5 kΩ and R2 ten in series), so it depends on a ratio and not on the sheet resistance. The amplifier
+(lsa10_amp) has three stages compensated by nested Miller capacitors with a feedforward output
+stage (NMCF). A bias block (lsa10_bias) derives its bias voltages from the 10 µA bench current at
+ibias. lsa10 runs from 1.08 V to 1.32 V over -40 °C to 125 °C and uses only sg13_lv MOS, rppd
+resistors and cap_cmim capacitors.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 20 56
+
+   * - Port
+     - Direction
+     - Range
+     - Description
+   * - sensep
+     - input
+     - 0 V to 70 mV
+     - shunt voltage, Kelvin tap at the load end of the shunt
+   * - sensen
+     - input
+     - 0 V
+     - Kelvin tap at the ground end of the shunt
+   * - vref
+     - input
+     - 0.1 V
+     - output reference, from a source of at most 10 Ω
+   * - ibias
+     - input
+     - 10 µA into the pin
+     - bias current from vdd
+   * - out
+     - output
+     - 0.1 V to 0.8 V
+     - vref + 10 (sensep - sensen), into the 5 pF ADC sampling capacitor
+   * - vdd
+     - supply
+     - 1.08 V to 1.32 V
+     - positive supply
+   * - vss
+     - supply
+     - 0 V
+     - ground, shared with the ground end of the shunt
+
+Operating conditions
+--------------------
+
+The figures in this datasheet are simulated within these conditions. The supply and temperature
+limits are the corners of the specification at which every run was made, and the reference, bias
+current and load are those of the testbench fixture that every testbench includes.
+
+.. operating conditions: written by make datasheet, do not edit by hand
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 8 28
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Supply voltage (vdd)
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+     - corners of the specification
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - °C
+     - corners of the specification
+   * - Shunt voltage (sensep - sensen)
+     - 0
+     -
+     - 60
+     - mV
+     - specification
+   * - Reference (vref)
+     -
+     - 0.1
+     -
+     - V
+     - testbench fixture
+   * - Reference source resistance
+     -
+     -
+     - 10
+     - Ω
+     - testbench fixture
+   * - Bias current into ibias
+     -
+     - 10
+     -
+     - µA
+     - testbench fixture
+   * - Load on out (ADC sampling capacitor)
+     -
+     - 5
+     -
+     - pF
+     - testbench fixture
+
+The corners over which every minimum and maximum below is taken:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdd (V)
+     - Temperature (°C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.2
+     - 27
+     - typ
+   * - ss_cold
+     - ss
+     - 1.08
+     - -40
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.08
+     - 125
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.32
+     - -40
+     - bcs
+   * - ff_hot
+     - ff
+     - 1.32
+     - 125
+     - bcs
+
+.. end of operating conditions
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the five corners and typical is the tt corner (1.2 V, 27 °C),
+with the shunt at 0 mV (idle) unless a row says 60 mV. Offsets are referred to the input and are
+before trim. The source column says which circuit the figure comes from:
+
+- extracted: transistor-level runs in which lsa10_amp is the netlist that Magic extracts from its
+  layout (capacitance only), between the schematic bias block and network.
+- schematic: the same testbench with lsa10_amp as its hand-written level over the three xschem
+  leaves.
+- model: ``lsa10/model.py``, the small-signal equations of the amplifier and network, with
+  parameters read from block runs on the extracted amplifier at the same corner.
+
+The gain drift is (G(125 °C) - G(-40 °C)) / (G × 165 °C) for the ss pair and for the ff pair of
+corners, with G the mean of the two gains. The offset drift is the offset difference over the same
+165 °C. Each pair differs in temperature alone, so these rows have two figures and no typical.
+
+.. electrical characteristics: written by make datasheet, do not edit by hand
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 8 8 8 9 20
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - Gain
+     - 5 mV to 60 mV slope, every corner
+     - 9.9927
+     - 9.9955
+     - 9.9968
+     - V/V
+     - extracted
+     - signoff run, make results
+   * - Gain error
+     - against 10 V/V, every corner
+     - -0.0729
+     - -0.0453
+     - -0.0325
+     - %
+     - extracted
+     - signoff run, make results
+   * - Gain drift
+     - ss and ff pairs, -40 °C to 125 °C
+     - -1.86
+     -
+     - -1.81
+     - ppm/°C
+     - extracted
+     - signoff run, make results
+   * - Offset
+     - input-referred, every corner
+     - -0.0401
+     - -0.021
+     - -0.0123
+     - mV
+     - extracted
+     - signoff run, make results
+   * - Offset drift
+     - ss and ff pairs, -40 °C to 125 °C
+     - -0.146
+     -
+     - -0.13
+     - µV/°C
+     - extracted
+     - signoff run, make results
+   * - Offset sigma
+     - 40 transistor samples at tt
+     -
+     - 0.345
+     -
+     - mV
+     - extracted
+     - signoff run, 40 samples, make results
+   * - Offset sigma
+     - 40 transistor samples at tt
+     -
+     - 0.532
+     -
+     - mV
+     - schematic
+     - signoff sim --schematic, 40 samples, make results
+   * - Offset sigma
+     - 1000 model samples at tt
+     -
+     - 0.34
+     -
+     - mV
+     - model
+     - make spread
+   * - Gain sigma
+     - 40 transistor samples at tt
+     -
+     - 0.018
+     -
+     - V/V
+     - extracted
+     - signoff run, 40 samples, make results
+   * - Gain sigma
+     - 1000 model samples at tt
+     -
+     - 0.0181
+     -
+     - V/V
+     - model
+     - make spread
+   * - Input resistance at sensep
+     - R1 + R2 of the network at tt
+     -
+     - 54.4
+     -
+     - kΩ
+     - model
+     - make model-record
+   * - Noise gain
+     - 1 + R2/R1 of the network at tt
+     -
+     - 11
+     -
+     - V/V
+     - model
+     - make model-record
+   * - Bandwidth, idle
+     - -3 dB, 5 pF load, every corner
+     - 2.42
+     - 3.82
+     - 5.73
+     - MHz
+     - extracted
+     - signoff run, make results
+   * - Bandwidth, 60 mV
+     - -3 dB, 5 pF load, every corner
+     - 3.35
+     - 4.76
+     - 6.48
+     - MHz
+     - extracted
+     - signoff run, make results
+   * - Bandwidth, idle
+     - -3 dB, 5 pF load, every corner
+     - 2.46
+     - 3.84
+     - 5.71
+     - MHz
+     - model
+     - model bench in signoff run, make results
+   * - Bandwidth, 60 mV
+     - -3 dB, 5 pF load, every corner
+     - 3.33
+     - 4.7
+     - 6.4
+     - MHz
+     - model
+     - model bench in signoff run, make results
+   * - Phase margin, idle
+     - every corner
+     - 60.2
+     - 63.8
+     - 66.7
+     - deg
+     - extracted
+     - signoff run, make results
+   * - Phase margin, 60 mV
+     - every corner
+     - 57
+     - 60.1
+     - 62.6
+     - deg
+     - extracted
+     - signoff run, make results
+   * - Gain margin, idle
+     - every corner
+     - 12.7
+     - 14.4
+     - 15.8
+     - dB
+     - extracted
+     - signoff run, make results
+   * - Gain margin, 60 mV
+     - every corner
+     - 12.3
+     - 13.4
+     - 14.3
+     - dB
+     - extracted
+     - signoff run, make results
+   * - Settling, rising
+     - 0.6 V output step to ±0.6 mV, every corner
+     - 0.418
+     - 0.505
+     - 0.534
+     - µs
+     - extracted
+     - signoff run, make results
+   * - Settling, falling
+     - 0.6 V output step to ±0.6 mV, every corner
+     - 0.437
+     - 0.478
+     - 0.605
+     - µs
+     - extracted
+     - signoff run, make results
+   * - Overload recovery from vdd
+     - back to 30 mV after 5 µs clipped, to ±0.6 mV, every corner
+     - 0.471
+     - 0.644
+     - 0.657
+     - µs
+     - extracted
+     - signoff sim datasheet/lsa10.toml, make datasheet
+   * - Overload recovery from ground
+     - back to 30 mV after 5 µs clipped, to ±0.6 mV, every corner
+     - 0.509
+     - 0.601
+     - 0.621
+     - µs
+     - extracted
+     - signoff sim datasheet/lsa10.toml, make datasheet
+   * - Supply current
+     - idle, tt, bench bias current included
+     -
+     - 199
+     -
+     - µA
+     - extracted
+     - signoff run, make results
+   * - Power
+     - idle, tt, bench bias current included
+     -
+     - 0.239
+     -
+     - mW
+     - extracted
+     - signoff run, make results
+   * - PSRR
+     - 100 kHz, input-referred, every corner
+     - 64.8
+     - 69.5
+     - 72.9
+     - dB
+     - extracted
+     - signoff run, make results
+   * - Input noise
+     - 100 kHz, network included, every corner
+     - 16.6
+     - 19.9
+     - 24.4
+     - nV/√Hz
+     - extracted
+     - signoff run, make results
+   * - Input noise
+     - 100 kHz, network included, every corner
+     - 16.6
+     - 19.9
+     - 24.5
+     - nV/√Hz
+     - model
+     - model bench in signoff run, make results
+
+- Noise spectrum at tt (make noise-spectrum): model within 10 % of the transistors at 7 of 8 points (worst -27 % at 1e+07 Hz).
+- Noise spectrum at ss_hot (make noise-spectrum): model within 10 % of the transistors at 7 of 8 points (worst -35 % at 1e+07 Hz).
+
+.. end of electrical characteristics
+
+The offset sigma of the schematic is clearly larger than that of the extracted amplifier. Magic
+extracts every finger as a device of its own with its own mismatch, while the schematic draws one
+mismatch for a whole multi-finger device. The extracted figure is the one that is signed off, and
+we quote the schematic one as a pessimistic bound.
+
+Total error
+-----------
+
+The total error is the difference between out and vref + 10 (sensep - sensen), divided by 10 and
+given in % of the shunt voltage. vref is the voltage at the vref pin, so a drop across the
+reference's source resistance does not count against lsa10. The nominal error at each corner is read from the
+dc sweep of the extracted front end. Mismatch adds a spread, taken from tt at every corner, with
+the gain sigma and the input offset sigma taken as independent::
+
+    sigma (% of reading) = 100 sqrt((sigma_gain / 10)² + (sigma_offset / V_shunt)²)
+
+The last two columns are the lowest nominal error less 3 sigma and the highest plus 3 sigma.
+
+.. total error: written by make datasheet, do not edit by hand
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shunt (mV)
+     - Nominal, min (%)
+     - Nominal, typ (%)
+     - Nominal, max (%)
+     - 3 sigma at tt (%)
+     - With 3 sigma, min (%)
+     - With 3 sigma, max (%)
+   * - 5
+     - -0.733
+     - -0.431
+     - -0.267
+     - 20.4
+     - -21.1
+     - 20.1
+   * - 10
+     - -0.455
+     - -0.248
+     - -0.159
+     - 10.2
+     - -10.7
+     - 10
+   * - 30
+     - -0.199
+     - -0.116
+     - -0.0839
+     - 3.44
+     - -3.64
+     - 3.36
+   * - 60
+     - -0.128
+     - -0.0801
+     - -0.0591
+     - 1.78
+     - -1.91
+     - 1.72
+
+Nominal errors are from the dc testbench at every corner (extracted, signoff run, make results), with the gain sigma 0.0181 V/V and the offset sigma 0.34 mV. The sigma is the model's, from 1000 samples at tt (make spread), which agrees with the 40 transistor samples.
+
+.. end of total error
+
+The offset spread dominates the total error over the whole range, and at small shunt voltages it
+is far larger than the nominal error. A system that needs a few percent at small load currents must
+calibrate the offset, for example from a reading taken with the load off.
+
+Typical performance curves
+--------------------------
+
+.. figure:: datasheet_response.png
+
+   Closed-loop response from the shunt voltage to out at idle at the five corners (ac testbench on
+   the extracted amplifier, signoff run of ``make results``). The testbench divides by the sensed
+   voltage, so the rise from the shunt's 1 nH does not count as bandwidth. The dashed line is 3 dB
+   below the ideal 20 dB.
+
+.. figure:: datasheet_step.png
+
+   out for the 0 to 60 mV shunt step (a 3 A load step with 50 ns edges) at tt and at the corner
+   that settles slowest, and below it the deviation from the final value after the rising edge
+   against the ±0.6 mV band (step testbench on the extracted amplifier, signoff run of
+   ``make results``). The spike at each edge is the shunt's 1 nH, which adds 60 mV to the sensed
+   voltage while the current ramps, and not ringing of the loop.
+
+.. figure:: noise_spectrum.png
+
+   Input noise from 10 Hz to 10 MHz at tt and ss_hot, network included: the model (lines) and
+   a transistor .noise sweep of the whole front end on the extracted amplifier (dotted, with the
+   compared points marked), written by ``make noise-spectrum``.
+
+.. figure:: spread_histograms.png
+
+   Input offset and gain at tt, 1000 model samples against 40 transistor samples of the dc
+   testbench on the extracted amplifier, written by ``make spread``.
+
+Application notes
+-----------------
+
+**Kelvin connection.** sensep and sensen must be routed as a pair of their own from the two ends
+of the shunt, and no load current may flow in either. Any resistance that the load current shares
+with a sense line adds to the shunt and reads as gain error. For example, 1 mΩ of metal between
+the shunt and the sensen tap is 5 % of the 20 mΩ shunt.
+
+**Reference.** vref feeds the 50 kΩ R2 leg of the network on the sensep side, and any source
+resistance adds to that leg and unbalances the bridge. The figures above are simulated with the
+10 Ω allowed, which is 0.02 % of R2. vref must also be quiet, because out follows it at unity
+gain.
+
+**Noise gain.** The amplifier sees the network with a noise gain of 11 (1 + R2/R1) and is
+compensated for that feedback factor and no larger. It must not be closed at a lower noise gain,
+for example as a unity-gain buffer, because the loop gain then rises by 21 dB, more than the gain
+margin in the table. A capacitor across R2 lowers the noise gain at high frequency in the same
+way and must be avoided.
+
+**ADC sampling load and settling.** The loop is verified with 5 pF at out, which is the ADC's
+sampling capacitor, and a larger load is not covered by these figures. The ADC's acquisition
+window must be at least the settling time in the table for a full-scale step. The step testbench
+drives the input, so the charge that the sampling capacitor brings from an earlier sample is not
+covered either, and the ADC should start each acquisition early enough for out to recover from
+it.
+
+**Overload.** A shunt voltage that would take out past a rail, above about (vdd - 0.1 V) / 10
+or below -10 mV, saturates the amplifier. Once the input is back in range, out is accurate again
+after the overload recovery time in the table. On the way back the saturated Miller capacitors
+make out overshoot its final value by up to about 0.25 V, and after clipping at ground out first
+dips up to about 0.12 V below ground (overload testbench, ``make datasheet``). The ADC input must
+tolerate that, and readings taken within the recovery time after a current transient beyond the
+range must be discarded.
+
+Layout
+------
+
+lsa10_amp is drawn by a Magic script with the kit's device generators and measures 229 µm by
+88 µm. The Miller capacitors are stacked on the left with their bottom plates on out, and the
+transistor rows are on the right, from the output PMOS at the bottom to the input pair in common
+centroid at the top. Every NMOS row has its own substrate tie strip, and every PMOS row its own
+n-well and ties. The bias block and the network are not drawn, and every extracted figure above
+has them as schematics.
+
+.. figure:: lsa10_amp_layout.png
+
+   lsa10_amp, 229 µm by 88 µm (``make layout``, picture by ``make layout-plot``).
+
+How the figures are made
+------------------------
+
+Every figure in the tables is read from the files of its own run, and ``lsa10/datasheet.py``
+stops if a run, a corner, a row or a model record is missing or does not parse. It also checks
+every figure of a locked row against the ``spec/values.csv`` that signoff wrote for the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Target
+     - Runs
+     - Feeds
+   * - ``make results``
+     - ``signoff run --only spec`` of ``signoff/lsa10.toml`` (extracted amplifier, every bench and
+       corner, 40 mismatch samples at tt, the model bench), and ``signoff sim --schematic`` of
+       every bench
+     - electrical characteristics, total error, response and step curves
+   * - ``make model-record``
+     - the model bench at tt
+     - input resistance and noise gain
+   * - ``make spread``
+     - the model bench, 40 block mismatch samples and 40 dc samples at every corner, then 1000
+       model samples
+     - model spreads, the sigma of the total error, the spread histograms
+   * - ``make noise-spectrum``
+     - the model bench and a transistor .noise sweep at tt and ss_hot
+     - the noise spectrum
+   * - ``make datasheet``
+     - ``signoff sim datasheet/lsa10.toml overload`` at every corner, then
+       ``python3 -m lsa10.datasheet``
+     - overload recovery, every table and the two curves of its own
+
+The overload testbench holds the shunt at 30 mV, drives it to 120 mV for 5 µs (out would need
+1.3 V and clips at vdd), returns to 30 mV, then drives it to -30 mV for 5 µs (out would need
+-0.2 V and clips at ground) and returns again, with 50 ns edges. The recovery is the time from
+each return edge until out stays within ±0.6 mV (0.1 % of 0.6 V) of its final value.
