@@ -56,11 +56,10 @@ Sizing model optimistic on gain margin
 
 At the default targets (62° and 10 dB) the sizing on the three-node loop chose Cm1 = 0.55 pF and
 Cm2 = 0.20 pF. The transistors then gave 55.4° and only 5.5 dB of gain margin at one operating
-point. The model leaves out the stage-1 mirror pole (about 1 pF on n1d against 0.25 mS) and reads
-gm at idle only. At Cm1 = 1.25 pF and Cm2 = 0.90 pF the model and the transistors agree within a few
-degrees, so ``make sizing`` now asks the model for 70° and 20 dB. The transistors give 69.9° to
-73.9° and 14.7 dB to 16.2 dB at typical. Adding the mirror pole to the model is left for the model
-work.
+point. The model left out the stage-1 mirror pole (about 1 pF on n1d against 0.25 mS) and read
+gm at idle only. At Cm1 = 1.25 pF and Cm2 = 0.90 pF the model and the transistors agreed within a
+few degrees, so the sizing was asked for 70° and 20 dB. The transistors gave 69.9° to 73.9° and
+14.7 dB to 16.2 dB at typical.
 
 Loop gain from the two injections
 ---------------------------------
@@ -159,12 +158,59 @@ ss_cold. No row depends on it beyond a little gm2.
 Sizing model against the mirror pole
 ------------------------------------
 
-With several pF on n1d the stage-1 mirror pole sits near 15 MHz, and the three-node loop of
-``lsa10.nmcf`` leaves it out. In attempt 3, at the first cut's targets (70° and 20 dB), the sizing
+With several pF on n1d the stage-1 mirror pole sits near 15 MHz, and the first three-node loop of
+``lsa10.nmcf`` left it out. In attempt 3, at the first cut's targets (70° and 20 dB), the sizing
 chose Cm1 = 1.75 pF and Cm2 = 0.55 pF, which gave only 9.65 dB of gain margin at ss with bcs
-passives in the scratch sweep. ``make sizing`` now asks the model for 68° and 28 dB, and its
-record (Cm1 = 3.6 pF, Cm2 = 1.3 pF) gives 12.3 dB on the extracted amplifier. These are targets of
-the model, not of the transistors. Adding the mirror pole to the model belongs to the model work.
+passives in the scratch sweep. The sizing was then asked for 68° and 28 dB, and its record
+(Cm1 = 3.6 pF, Cm2 = 1.3 pF) gives 12.3 dB on the extracted amplifier.
+
+The sizing now takes its loop from the model (``model.ideal_loop_gain``, with n1d and gm4 read
+from the operating point) and its margins from the testbenches' own routine. The mirror pole
+explains only about 4.5 dB of the gap. At the drawn pair the sizing's loop reads 68.7° and
+23.7 dB, while the extracted amplifier gives 63.8° and 14.4 dB at typical. The model's parameters
+from the extracted amplifier (``model/parameters_tt.toml``) account for the rest: the stage-2
+input transcapacitance c_s2 (0.72 pF) costs about 5 dB, c_gd4 a little more, and the network and
+input pins bring the loop to 63.5° and 14.8 dB, as on the transistors. The sizing has no reading
+of these, so ``make sizing`` asks for 68.5° and 23.6 dB, the ideal-input loop's reading of the
+drawn pair. These remain targets of the sizing loop, not of the transistors, and must be set again
+from the transistor runs when the circuit changes. The script's default targets (62° and 10 dB)
+would choose Cm1 = 1.35 pF and Cm2 = 0.20 pF, which the full model puts at 53.5° and 5.4 dB at idle.
+
+The model
+---------
+
+``lsa10/model.py`` writes the front end as one nodal admittance over inp, inn, n1d, n1, n2 and out.
+Its symbols (gm1, gm3, gm4, go1, gm2, go2, gmf2, gml, gol, the node capacitances, Cm1, Cm2, c_gd4,
+c_s2, c_tail) are entries of the small-signal admittance of the drawn amplifier. The model bench
+(``python3 -m lsa10.blocks bench``) reads them by injecting 1 A of ac current at n1d, n1, n2 and out
+and 1 V at each pin, with the amplifier held at the front end's operating point through 1 GH chokes,
+and inverts the resulting impedance matrix. The injections use net names, so they work on the
+extracted netlist, where the devices are renumbered. Conductances are read at 10 Hz and
+capacitances at 1 MHz. The network is read the same way at its six ports.
+
+A first model with only the node capacitances, the Miller capacitors and the transconductances was
+8.7 % low on bandwidth at typical idle. Two couplings made the difference: the stage-2 pair's input
+transcapacitance c_s2 (+10 %) and the network's own capacitance (+1.6 %). With them the model is
+within 0.34 % at typical idle and within 1.68 % at every corner and both operating points on the
+extracted amplifier (``make results`` of this revision, the model row of ``signoff/lsa10.toml``);
+with the schematic amplifier the worst is 1.75 % at ff_cold.
+
+The input noise is the network's thermal noise, 8kT R1 (1 + R1/R2), plus the amplifier's own noise
+from the block's .noise, fitted as a white and a flicker term between 10 Hz and 1 MHz, times the
+noise gain over the signal gain. At typical the fit gives 10.0 nV/√Hz white and a flicker corner
+near 79 kHz. ``make noise-spectrum`` shows the model within 1 % of the transistors' .noise up to
+1 MHz at tt and ss_hot, 5 % and 9 % low at 3 MHz, and 27 % and 35 % low at 10 MHz, above the
+closed-loop bandwidth, where the later stages' noise is no longer divided by the first stage's
+gain. The model does not hold that rise.
+
+Offset and gain spread come from two block mismatch runs (``block_mismatch`` in
+``model/lsa10_model.toml``): the amplifier closed by ideal 5 kΩ and 50 kΩ resistors, and the
+network behind an ideal amplifier. Both decks place the blocks in the same order as the dc
+testbench, so sample k draws the same device mismatch in all three runs. ``make spread`` shows the
+model's equations, applied sample by sample, giving the transistors' offset to 2 µV rms, and its
+1000 drawn samples land within 4 % of the transistors' offset sigma at every corner. Because the
+two 40-sample sets share their draws, this is a check of the model's split of the offset and gain,
+not an independent estimate of the spread.
 
 Layout fits
 -----------
@@ -255,3 +301,15 @@ is 0.53 % of 10) and an offset of -1.40 mV to +1.20 mV with a sigma of 0.394 mV.
 0.467 mV). The 40-sample row gives 0.345 mV extracted. Magic extracts every finger as a device of
 its own, and the schematic draws one mismatch for a whole multi-finger device, which may explain
 part of the difference. We have not checked that.
+
+Planted fault for the model
+---------------------------
+
+The second circuit fault draws the bias PMOS diode MB3 with two fingers, so that the stage-1 tail
+copies half its current. A goal on the model's bandwidth cannot catch a fault, because signoff takes
+faults only on checks, and the specification's 1.5 MHz would not catch this one either: with the
+tail at 50 µA the model still predicts 1.66 MHz at ss_hot idle in the faults check of
+``signoff run``, and the reference ac run of the same bench gives 1.64 MHz. The
+fault is therefore aimed at a row of our own, model_predicted_bandwidth in ``signoff/lsa10.toml``,
+which holds the model's bandwidth to the 2 MHz design target. The healthy design gives 2.46 MHz
+there on the extracted amplifier.

@@ -63,8 +63,12 @@ Findings of the first review
        crossover as bandwidth misses the model row.
      - blocks model bandwidth
      - The sizing reports crossover (2.67 MHz) and closed-loop bandwidth (4.22 MHz) apart. The
-       model will evaluate the three-node network.
-     - Comes with the model. The model row is pending.
+       model evaluates |H(jω)| of the nodal network over inp, inn, n1d, n1, n2 and out with the
+       network and the load, from gm, conductance and capacitance read by block runs at the corner.
+     - Covered. The model bench of ``signoff/lsa10.toml`` prints bw_error_pct at idle and 60 mV at
+       every corner. On the extracted amplifier the worst is 1.68 % (ss_hot idle) in
+       ``make results`` of this revision. Tests of the model check one-pole and two-pole loops and
+       the NMC case against their closed forms.
    * - R6
      - The mirror cannot have gm below half of gm1 with n1 near 0.35 V and the output NMOS copying
        M3.
@@ -116,8 +120,9 @@ Findings of the second review
      - The ac testbench divides out by the sensed voltage V(sensep) - V(sensen) and takes the
        -3 dB point against the low-frequency value. The model's reference run must use the same
        definition.
-     - Covered for the ac testbench, which was written that way. The model's reference run comes
-       with the model.
+     - Covered. The ac testbench and the model bench's reference run (``reference.sp``, written
+       by ``lsa10/blocks.py``) both divide out by V(sensep) - V(sensen), with sensen tied to ground
+       through a 0 V source.
    * - S2
      - The output NMOS shares M3's gate voltage and length, so widening it cannot bring it into
        saturation at the 0.1 V idle output. A hand estimate put the cost at about 20° of phase

@@ -43,12 +43,29 @@ The table below is written by `make results` from the `spec/values.csv` files of
 | power | typical, 1.2 V, 27 °C | at most 0.8 mW | 0.2391 (tt) | 0.2391 (tt) | 0.2391 | yes |
 | sense_typical | start-up, then the 3 A step, typical | at least 9.9 and at most 10.1 V/V | 9.994 (tt) | 9.994 (tt) | 9.994 | yes |
 | sense | start-up, then the 3 A step, every corner | at least 9.9 and at most 10.1 V/V | 9.989 (ss_hot) | 9.989 (ss_hot) | 9.994 | yes |
-| model_bandwidth | model against transistors, every corner | at most 15 % | not run | not run | not run | not built |
+| model_bandwidth | model against transistors, idle and 60 mV, every corner | at most 15 % | 1.75 (ff_cold) | 1.683 (ss_hot) | 0.3394 / 1.133 | yes |
+| model_predicted_bandwidth (targets) | the model's own bandwidth, idle and 60 mV, every corner | at least 2 MHz | 2.393 (ss_hot) | 2.459 (ss_hot) | 3.835 / 4.702 | yes |
 | psrr | 100 kHz, input-referred, every corner (stretch) | at least 45 dB | 64.98 (ss_hot) | 64.82 (ss_hot) | 69.49 | yes (stretch) |
 | noise | 100 kHz, network included, every corner (stretch) | at most 25 nV/rtHz | 24.44 (ss_hot) | 24.44 (ss_hot) | 19.86 | yes (stretch) |
 <!-- end of results -->
 
+The model rows are judged by the model bench (below). model_bandwidth compares the model's closed-loop bandwidth with the whole front end's ac run at the same corner, and model_predicted_bandwidth holds the model's own figure to the 2 MHz design target. The second row is the project's own, kept in `signoff/lsa10.toml`, and the planted bias fault is caught on it.
+
 Open items, misses included, are listed in `signoff/pending`, which CI prints. The crossing runs outside the locked corners (`make crossings`, kept in `crossings/results.txt`) run dc, loop and ac at nine more corners on both netlists. The first cut's miss there (1.26 MHz at sf, 125 °C and 1.08 V) is now a locked row of `signoff/lsa10_crossings.toml`.
+
+## Model
+
+`lsa10/model.py` writes the front end as equations: the closed-loop gain (R2/R1) T/(1 + T), the offset as the amplifier's referred through the noise gain plus the network's, the bandwidth as |H(jω)| of one nodal admittance over inp, inn, n1d, n1, n2 and out with the network and the 5 pF load, and the input noise as the network's thermal noise plus the amplifier's white and flicker noise. Its parameters come from block runs at the corner. The model bench of `signoff/lsa10.toml` (`python3 -m lsa10.blocks bench`) injects ac current at the amplifier's stage nodes and pins inside the front end's operating point, reads the network at its six ports and the amplifier's .noise, and builds the model. It then runs the whole front end's ac response (out over V(sensep) - V(sensen)) and prints bw_error_pct at idle and at 60 mV, with the model's own bandwidth, phase margin, gain and noise beside it. The sizing (`lsa10/nmcf.py`) takes its loop from the same model and its margins from the testbenches' own routine.
+
+The records too long for CI are make targets whose results are committed, misses included. They run on the extracted amplifier through `model/lsa10_model.toml`, which adds the block mismatch runs and a noise sweep to the signoff configuration.
+
+| Target | Record | What it holds |
+|---|---|---|
+| `make model-record` | `model/parameters_tt.toml` | the model's parameters at typical, with the runs that made them |
+| `make spread` | `model/spread.toml`, `doc/spread_histograms.png` | 1000 model samples of gain and offset at each corner against 40 transistor samples of the dc testbench |
+| `make noise-spectrum` | `model/noise_spectrum.toml`, `doc/noise_spectrum.png` | the model's input noise from 10 Hz to 10 MHz against a transistor .noise sweep, at tt and ss_hot |
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), follows the model and the runs.
 
 ## Layout
 
@@ -70,7 +87,7 @@ The tests:
 make test
 ```
 
-Other targets: `make layout` draws lsa10_amp into `build/layout/`, `make rules` measures our own layout rules on it, `make sizing` sizes the Miller capacitors on the typical operating point, `make crossings` reruns the crossing corners into `crossings/results.txt`, and `make results` rewrites the table of results above from fresh runs (about two minutes on 8 cores).
+Other targets: `make layout` draws lsa10_amp into `build/layout/`, `make rules` measures our own layout rules on it, `make sizing` sizes the Miller capacitors on the typical operating point, `make crossings` reruns the crossing corners into `crossings/results.txt`, `make results` rewrites the table of results above from fresh runs (about three minutes on 8 cores), `make model-record`, `make spread` and `make noise-spectrum` rerun the model's records, and `make datasheet` rewrites the datasheet's tables and plots after `make results`.
 
 `make test` builds the netlists and the layout first, because the rule-script tests read the drawn amplifier. CI (`.ci/run`) builds the netlists from the xschem sources and the layout from its script, runs `make test` and `make rules`, then `signoff run` on every configuration in `signoff/` (the front end, the drawn amplifier and the crossing case), and prints `signoff/pending`.
 
@@ -97,6 +114,12 @@ Other targets: `make layout` draws lsa10_amp into `build/layout/`, `make rules` 
 | `lsa10/nmcf.py` | the NMCF sizing of Cm1 and Cm2 |
 | `lsa10/layout_rules.py` | LU.b and wide-metal spacing, measured on the GDS |
 | `lsa10/results.py` | the README's table of results |
+| `lsa10/model.py` | the model's equations and its parameter records |
+| `lsa10/blocks.py` | the block runs of the model bench and of the block mismatch runs |
+| `lsa10/records.py` | the model's long records (`make spread`, `make noise-spectrum`, `make model-record`) |
+| `lsa10/datasheet.py` | the datasheet's tables and plots (`make datasheet`) |
+| `model/` | the configuration of the model's records and the records themselves |
+| `datasheet/` | the configuration of the datasheet's extra testbench |
 | `tests/faults/` | the planted faults, as patches |
 | `sizing/` | the operating-point deck and the generated sizing record and checks (`make sizing`) |
 | `crossings/` | the crossing corners and their recorded runs (`make crossings`) |
