@@ -425,10 +425,11 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
 
 .. end of electrical characteristics
 
-The offset sigma of the schematic is clearly larger than that of the extracted amplifier. Magic
-extracts every finger as a device of its own with its own mismatch, while the schematic draws one
-mismatch for a whole multi-finger device. The extracted figure is the one that is signed off, and
-we quote the schematic one as a pessimistic bound.
+The offset sigma of the schematic is clearly larger than that of the extracted amplifier, and we
+do not know why. Magic extracts every finger as a device of its own, but a two-device run with the
+kit's mismatch gives the split fingers the larger spread, not the smaller (see the design notes).
+The extracted figure is the one that is signed off, and we quote the schematic one beside it as
+the larger of the two.
 
 Total error
 -----------

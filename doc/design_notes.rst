@@ -299,8 +299,13 @@ on the extracted amplifier a gain of 9.9276 V/V to 10.046 V/V with a sigma of 0.
 is 0.53 % of 10) and an offset of -1.40 mV to +1.20 mV with a sigma of 0.394 mV. The same run with
 ``--schematic`` gave 9.9484 V/V to 10.071 V/V (sigma 0.0185 V/V) and -1.21 mV to +1.38 mV (sigma
 0.467 mV). The 40-sample row gives 0.345 mV extracted. Magic extracts every finger as a device of
-its own, and the schematic draws one mismatch for a whole multi-finger device, which may explain
-part of the difference. We have not checked that.
+its own, and the schematic draws one mismatch for a whole multi-finger device, so we checked whether
+that explains the difference. Two diode-connected devices at 50 µA with the kit's mismatch library,
+40 seeds (a scratch run, not committed): the pair device (140/1.5 µm) gives a ΔVgs sigma of
+0.172 mV as one 20-finger instance and 0.252 mV as twenty single-finger instances, and the mirror
+device (86.4/4 µm) 0.218 mV and 0.302 mV. Split fingers spread more, not less, so the per-finger
+extraction does not explain why the extracted offset spread is the smaller one. The cause is still
+unknown.
 
 Planted fault for the model
 ---------------------------

@@ -41,7 +41,7 @@ Findings of the first review
        operating point at idle and sizes Cm1 and Cm2 on the three-node loop.
      - Covered. ``sizing/nmcf_record.toml`` holds c_n1 = 1.13 pF. One loop run at typical with
        1 pF added on n1 (the typical loop deck with the n1 wire estimate raised from 20 fF to
-       1.02 pF, run by hand) gave 70.7° and 65.8° of phase margin at idle and 60 mV, against 73.9°
+       1.02 pF, a one-off run) gave 70.7° and 65.8° of phase margin at idle and 60 mV, against 73.9°
        and 69.9° without it. The sizing model gives 65.5° for the same case.
    * - R3
      - At idle the output is at 0.1 V, where the output NMOS is in triode. gmf2 and the loop gain
@@ -98,7 +98,7 @@ Findings of the first review
      - blocks sense and sense_typical
      - sense.gain_vv is the change of out over the change of the shunt voltage between the
        settled level before each edge and the level 1.5 µs after it.
-     - Covered. The typical sense deck run by hand with vref at 0.105 V gave 9.9883 on both edges
+     - Covered. A one-off run of the typical sense deck with vref at 0.105 V gave 9.9883 on both edges
        against 9.9876 at 0.1 V.
 
 Findings of the second review

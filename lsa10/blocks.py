@@ -20,7 +20,7 @@ INJECTIONS = ("n1d", "n1", "n2", "out")
 PINS = ("inp", "inn")
 
 CAPACITANCE_HZ = 1e6
-NOISE_FIT = (10.0, 1e6)
+NOISE_FIT = (10.0, 1e7)
 VREF = 0.1
 SHUNT_POINTS = (0.25, 3.0)
 IDEAL_RATIO = 10
@@ -258,7 +258,7 @@ def network_parameters(freq, y):
 
 
 def noise_parameters(freq, density):
-    """White and flicker densities that fit the amplifier's input noise between NOISE_FIT."""
+    """White, flicker and rising densities that fit the amplifier's input noise between NOISE_FIT."""
     freq = np.asarray(freq, dtype=float)
     density = np.asarray(density, dtype=float)
     inside = (freq >= NOISE_FIT[0] * (1 - 1e-9)) & (freq <= NOISE_FIT[1] * (1 + 1e-9))
@@ -267,13 +267,14 @@ def noise_parameters(freq, density):
     if np.any(~np.isfinite(density)) or np.any(density <= 0):
         raise BlockError("noise: density not positive and finite")
 
-    # power density = W + F/f, fitted in relative terms so that every decade counts alike
+    # power density = W + F/f + R (f/1 MHz)^2, fitted in relative terms so that every decade counts alike
     f, p = freq[inside], density[inside] ** 2
-    basis = np.stack([1 / p, 1 / (f * p)], axis=-1)
-    white, flicker = np.linalg.lstsq(basis, np.ones_like(p), rcond=None)[0]
+    basis = np.stack([1 / p, 1 / (f * p), (f / model.RISE_HZ) ** 2 / p], axis=-1)
+    white, flicker, rise = np.linalg.lstsq(basis, np.ones_like(p), rcond=None)[0]
     if white <= 0:
         raise BlockError(f"noise: fitted white power {white:g} is not positive")
-    return {"white_nv": math.sqrt(white) * 1e9, "flicker_nv": math.sqrt(max(flicker, 0.0)) * 1e9}
+    return {"white_nv": math.sqrt(white) * 1e9, "flicker_nv": math.sqrt(max(flicker, 0.0)) * 1e9,
+            "rise_nv": math.sqrt(max(rise, 0.0)) * 1e9}
 
 
 def _read(folder, name):

@@ -57,7 +57,9 @@ NETWORK = {
 NOISE = {
     "white_nv": "amplifier input noise density far above the flicker corner (nV/rtHz)",
     "flicker_nv": "amplifier flicker noise density at 1 Hz (nV/rtHz)",
+    "rise_nv": "amplifier noise rising with frequency, its density at 1 MHz (nV/rtHz)",
 }
+RISE_HZ = 1e6
 
 # conductances and capacitances that must be positive; the rest may take either sign
 POSITIVE = {"gm1", "gm3", "gm4", "gm2", "gmf2", "gml", "go1", "go2", "gol",
@@ -261,11 +263,13 @@ def network_noise(n, temp_c):
 
 
 def amplifier_noise(noise, freqs):
-    """White plus flicker density of the amplifier at its input (V/rtHz)."""
+    """Density of the amplifier at its input (V/rtHz): white, flicker, and the later stages' noise,
+    which rises with frequency once the first stage's gain falls."""
     freqs = np.asarray(freqs, dtype=float)
     white = noise["white_nv"] * 1e-9
     flicker = noise["flicker_nv"] * 1e-9
-    return np.sqrt(white ** 2 + flicker ** 2 / freqs)
+    rise = noise["rise_nv"] * 1e-9
+    return np.sqrt(white ** 2 + flicker ** 2 / freqs + (rise * freqs / RISE_HZ) ** 2)
 
 
 def input_noise(parameters, freqs):

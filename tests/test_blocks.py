@@ -177,13 +177,19 @@ def test_network_parameters_from_runs(tmp_path):
 NOISE_FREQ = np.logspace(1, 7, 121)
 WHITE = 9.5e-9
 FLICKER = 120e-9
+RISE = 1.4e-9
 
 
 def test_noise_fit_known_densities():
-    density = np.sqrt(WHITE ** 2 + FLICKER ** 2 / NOISE_FREQ)
+    density = np.sqrt(WHITE ** 2 + FLICKER ** 2 / NOISE_FREQ + (RISE * NOISE_FREQ / 1e6) ** 2)
     found = blocks.noise_parameters(NOISE_FREQ, density)
     assert found["white_nv"] == pytest.approx(9.5, rel=1e-6, abs=0)
     assert found["flicker_nv"] == pytest.approx(120, rel=1e-6, abs=0)
+    assert found["rise_nv"] == pytest.approx(1.4, rel=1e-6, abs=0)
+
+    without_rise = blocks.noise_parameters(NOISE_FREQ, np.sqrt(WHITE ** 2 + FLICKER ** 2 / NOISE_FREQ))
+    assert without_rise["flicker_nv"] == pytest.approx(120, rel=1e-6, abs=0)
+    assert without_rise["rise_nv"] == pytest.approx(0, abs=1e-3)
 
     white_only = blocks.noise_parameters(NOISE_FREQ, np.full(NOISE_FREQ.size, WHITE))
     assert white_only["white_nv"] == pytest.approx(9.5, rel=1e-6, abs=0)
@@ -193,14 +199,14 @@ def test_noise_fit_known_densities():
 def test_noise_fit_ignores_points_outside_its_range():
     freq = np.logspace(0, 9, 181)
     density = np.sqrt(WHITE ** 2 + FLICKER ** 2 / freq)
-    density[(freq < 10) | (freq > 1e6)] *= 3
+    density[(freq < 10) | (freq > 1e7)] *= 3
     found = blocks.noise_parameters(freq, density)
     assert found["white_nv"] == pytest.approx(9.5, rel=1e-6, abs=0)
     assert found["flicker_nv"] == pytest.approx(120, rel=1e-6, abs=0)
 
 
 def test_noise_fit_needs_five_points():
-    freq = np.array([10, 100, 1e3, 1e4, 1e5, 3e6, 1e7])
+    freq = np.array([10, 100, 1e3, 1e4, 1e5, 3e7, 1e8])
     density = np.sqrt(WHITE ** 2 + FLICKER ** 2 / freq)
     assert blocks.noise_parameters(freq, density)["white_nv"] == pytest.approx(9.5, rel=1e-6, abs=0)
     with pytest.raises(BlockError):

@@ -338,12 +338,18 @@ def test_network_noise_four_resistors():
         math.sqrt(8 * BOLTZMANN * kelvin * 10e3 * (1 + 1 / 3)), rel=1e-12, abs=0)
 
 
-def test_amplifier_noise_white_and_flicker():
-    noise = {"white_nv": 9.5, "flicker_nv": 120.0}
+def test_amplifier_noise_white_flicker_and_rise():
+    noise = {"white_nv": 9.5, "flicker_nv": 120.0, "rise_nv": 0.0}
     density = model.amplifier_noise(noise, np.array([1.0, 100.0, 1e8]))
     assert density[0] == pytest.approx(math.hypot(9.5e-9, 120e-9), rel=1e-12, abs=0)
     assert density[1] == pytest.approx(math.hypot(9.5e-9, 12e-9), rel=1e-12, abs=0)
     assert density[2] == pytest.approx(9.5e-9, rel=1e-4, abs=0)
+
+    # the rising term is 2 nV/rtHz at 1 MHz, so 20 at 10 MHz
+    noise["rise_nv"] = 2.0
+    density = model.amplifier_noise(noise, np.array([1e6, 1e7]))
+    assert density[0] == pytest.approx(math.sqrt(9.5e-9 ** 2 + 120e-9 ** 2 / 1e6 + 2e-9 ** 2), rel=1e-12, abs=0)
+    assert density[1] == pytest.approx(math.sqrt(9.5e-9 ** 2 + 120e-9 ** 2 / 1e7 + 20e-9 ** 2), rel=1e-12, abs=0)
 
 
 def test_input_noise_adds_network_and_amplifier():

@@ -16,6 +16,7 @@ cl = 5e-12  # ADC sampling load (F)
 [noise]
 white_nv = 9.97819  # amplifier input noise density far above the flicker corner (nV/rtHz)
 flicker_nv = 2798.25  # amplifier flicker noise density at 1 Hz (nV/rtHz)
+rise_nv = 1.2  # amplifier noise rising with frequency, its density at 1 MHz (nV/rtHz)
 
 [idle]
 gm1 = 0.000713093  # input pair transconductance, one side (S)

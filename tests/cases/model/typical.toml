@@ -15,6 +15,7 @@ cl = 5e-12  # ADC sampling load (F)
 [noise]
 white_nv = 9.5  # amplifier input noise density far above the flicker corner (nV/rtHz)
 flicker_nv = 120.0  # amplifier flicker noise density at 1 Hz (nV/rtHz)
+rise_nv = 1.5  # amplifier noise rising with frequency, its density at 1 MHz (nV/rtHz)
 
 [idle]
 gm1 = 0.000713  # input pair transconductance, one side (S)
