@@ -415,13 +415,13 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
      - 100 kHz, network included, every corner
      - 16.6
      - 19.9
-     - 24.5
+     - 24.6
      - nV/√Hz
      - model
      - model bench in signoff run, make results
 
-- Noise spectrum at tt (make noise-spectrum): model within 10 % of the transistors at 7 of 8 points (worst -27 % at 1e+07 Hz).
-- Noise spectrum at ss_hot (make noise-spectrum): model within 10 % of the transistors at 7 of 8 points (worst -35 % at 1e+07 Hz).
+- Noise spectrum at tt (make noise-spectrum): model within 10 % of the transistors at 8 of 8 points (worst -3 % at 1e+07 Hz).
+- Noise spectrum at ss_hot (make noise-spectrum): model within 10 % of the transistors at 8 of 8 points (worst -4 % at 3e+06 Hz).
 
 .. end of electrical characteristics
 

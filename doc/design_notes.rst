@@ -196,12 +196,15 @@ extracted amplifier (``make results`` of this revision, the model row of ``signo
 with the schematic amplifier the worst is 1.75 % at ff_cold.
 
 The input noise is the network's thermal noise, 8kT R1 (1 + R1/R2), plus the amplifier's own noise
-from the block's .noise, fitted as a white and a flicker term between 10 Hz and 1 MHz, times the
-noise gain over the signal gain. At typical the fit gives 10.0 nV/√Hz white and a flicker corner
-near 79 kHz. ``make noise-spectrum`` shows the model within 1 % of the transistors' .noise up to
-1 MHz at tt and ss_hot, 5 % and 9 % low at 3 MHz, and 27 % and 35 % low at 10 MHz, above the
-closed-loop bandwidth, where the later stages' noise is no longer divided by the first stage's
-gain. The model does not hold that rise.
+from the block's .noise times the noise gain over the signal gain. The amplifier's noise was first
+fitted as a white and a flicker term between 10 Hz and 1 MHz, and ``make noise-spectrum`` then
+showed the model within 1 % of the transistors' .noise up to 1 MHz at tt and ss_hot, but 5 % and
+9 % low at 3 MHz and 27 % and 35 % low at 10 MHz. Above the first stage's pole the later stages'
+noise is divided by a falling gain, so the amplifier's input noise rises with frequency (16.2 nV/√Hz
+at 10 MHz against 10.5 at 1 MHz at typical). A third term proportional to frequency, fitted with
+the others up to 10 MHz, brings the model within 4 % of the transistors at every compared point
+from 10 Hz to 10 MHz at both corners. At typical the fit gives 10.1 nV/√Hz white, a flicker corner
+near 77 kHz and 1.4 nV/√Hz of the rising term at 1 MHz.
 
 Offset and gain spread come from two block mismatch runs (``block_mismatch`` in
 ``model/lsa10_model.toml``): the amplifier closed by ideal 5 kΩ and 50 kΩ resistors, and the
