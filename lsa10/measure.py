@@ -436,32 +436,35 @@ def _run_loop(args):
     return lines
 
 
-def _run_step(args):
+def _settle_each(args):
+    """(file, edge, settling time or None, NotSettled or None) for each edge of each file."""
     _same_count(args.edges, args.stops, "--stops")
-    lines = []
     for name in args.files:
         waves = read_wrdata(_resolve(name, args.dir))
         time, wave = waves["time"], waves[args.column]
         for edge, stop in zip(args.edges, args.stops):
             try:
-                lines += [("settle_us", settling(time, wave, edge, stop, args.band) * 1e6),
-                          ("settled", 1)]
+                yield name, edge, settling(time, wave, edge, stop, args.band), None
             except NotSettled as error:
-                lines += [("settle_us", error.window * 1e6), ("settled", 0)]
+                yield name, edge, None, error
+
+
+def _run_step(args):
+    lines = []
+    for _, _, settle, missed in _settle_each(args):
+        if missed:
+            lines += [("settle_us", missed.window * 1e6), ("settled", 0)]
+        else:
+            lines += [("settle_us", settle * 1e6), ("settled", 1)]
     return lines
 
 
 def _run_overload(args):
-    _same_count(args.edges, args.stops, "--stops")
     lines = []
-    for name in args.files:
-        waves = read_wrdata(_resolve(name, args.dir))
-        time, wave = waves["time"], waves[args.column]
-        for edge, stop in zip(args.edges, args.stops):
-            try:
-                lines.append(("recover_us", settling(time, wave, edge, stop, args.band) * 1e6))
-            except NotSettled as error:
-                raise MeasureError(f"{name}: no recovery after the edge at {edge:g} s ({error})") from None
+    for name, edge, settle, missed in _settle_each(args):
+        if missed:
+            raise MeasureError(f"{name}: no recovery after the edge at {edge:g} s ({missed})")
+        lines.append(("recover_us", settle * 1e6))
     return lines
 
 
@@ -532,21 +535,15 @@ def _parser():
     loop.add_argument("--column", default="t")
     loop.set_defaults(run=_run_loop)
 
-    step = kinds.add_parser("step", parents=[common])
-    step.add_argument("files", nargs="+")
-    step.add_argument("--column", default="out")
-    step.add_argument("--edges", type=_times, required=True)
-    step.add_argument("--stops", type=_times, required=True)
-    step.add_argument("--band", type=float, required=True)
-    step.set_defaults(run=_run_step)
-
-    overload = kinds.add_parser("overload", parents=[common])
-    overload.add_argument("files", nargs="+")
-    overload.add_argument("--column", default="out")
-    overload.add_argument("--edges", type=_times, required=True)
-    overload.add_argument("--stops", type=_times, required=True)
-    overload.add_argument("--band", type=float, required=True)
-    overload.set_defaults(run=_run_overload)
+    # settling after each edge: a step that misses prints its window, an overload that misses fails
+    for kind, run in (("step", _run_step), ("overload", _run_overload)):
+        edges = kinds.add_parser(kind, parents=[common])
+        edges.add_argument("files", nargs="+")
+        edges.add_argument("--column", default="out")
+        edges.add_argument("--edges", type=_times, required=True)
+        edges.add_argument("--stops", type=_times, required=True)
+        edges.add_argument("--band", type=float, required=True)
+        edges.set_defaults(run=run)
 
     sense = kinds.add_parser("sense", parents=[common])
     sense.add_argument("files", nargs="+")
