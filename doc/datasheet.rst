@@ -246,7 +246,7 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
    * - Offset sigma
      - 1000 model samples at tt
      -
-     - 0.34
+     - 0.398
      -
      - mV
      - model
@@ -262,7 +262,7 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
    * - Gain sigma
      - 1000 model samples at tt
      -
-     - 0.0181
+     - 0.018
      -
      - V/V
      - model
@@ -460,32 +460,32 @@ The last two columns are the lowest nominal error less 3 sigma and the highest p
      - -0.733
      - -0.431
      - -0.267
-     - 20.4
-     - -21.1
-     - 20.1
+     - 23.9
+     - -24.6
+     - 23.6
    * - 10
      - -0.455
      - -0.248
      - -0.159
-     - 10.2
-     - -10.7
-     - 10
+     - 11.9
+     - -12.4
+     - 11.8
    * - 30
      - -0.199
      - -0.116
      - -0.0839
-     - 3.44
-     - -3.64
-     - 3.36
+     - 4.01
+     - -4.21
+     - 3.93
    * - 60
      - -0.128
      - -0.0801
      - -0.0591
-     - 1.78
-     - -1.91
-     - 1.72
+     - 2.06
+     - -2.19
+     - 2
 
-Nominal errors are from the dc testbench at every corner (extracted, signoff run, make results), with the gain sigma 0.0181 V/V and the offset sigma 0.34 mV. The sigma is the model's, from 1000 samples at tt (make spread), which agrees with the 40 transistor samples.
+Nominal errors are from the dc testbench at every corner (extracted, signoff run, make results), with the gain sigma 0.018 V/V and the offset sigma 0.398 mV. The sigma is the model's, from 1000 samples at tt (make spread), which agrees with the 40 transistor samples.
 
 .. end of total error
 

@@ -206,35 +206,24 @@ the others up to 10 MHz, brings the model within 4 % of the transistors at every
 from 10 Hz to 10 MHz at both corners. At typical the fit gives 10.1 nV/√Hz white, a flicker corner
 near 77 kHz and 1.4 nV/√Hz of the rising term at 1 MHz.
 
-Offset and gain spread come from two block mismatch runs (``block_mismatch`` in
-``model/lsa10_model.toml``): the amplifier closed by ideal 5 kΩ and 50 kΩ resistors, and the
-network behind an ideal amplifier. Both decks place the blocks in the same order as the dc
-testbench, so sample k draws the same device mismatch in all three runs. ``make spread`` shows the
-model's equations, applied sample by sample, giving the transistors' offset to 2 µV rms, and its
-1000 drawn samples land within 4 % of the transistors' offset sigma at every corner. Because the
-two 40-sample sets share their draws, this is a check of the model's split of the offset and gain,
-not an independent estimate of the spread.
+Offset and gain spread come from three block mismatch runs (``block_mismatch`` in
+``model/lsa10_model.toml``): the amplifier closed by ideal 5 kΩ and 50 kΩ resistors, the network
+behind an ideal amplifier, and stage 1 with n1 and n1d held by sources. With both nodes at 0 V the
+mirror is off and the sources carry the pair's own currents, and at the mirror's operating voltage
+they carry the pair's less the mirror's, so each sample gives the pair's and the mirror's gate
+mismatch apart. The model's amplifier offset is then dv_pair + (gm_mirror/gm1) dv_mirror plus a
+small share of the later stages (the rest of the closed amplifier's offset, 0.05 mV sigma at tt).
+At tt the pair gives 0.185 mV of sigma and the mirror 0.294 mV through gm_mirror/gm1 = 1.00, so the
+mirror, not the pair, sets most of the offset. Every deck places the blocks in the same order as
+the dc testbench, so sample k draws the same device mismatch in all of them, and sample by sample
+the model's equations give the transistors' offset to 2 µV rms.
 
-Layout fits
------------
-
-The stage-2 tail's first fingers of 2 µm could not carry the three Metal3 buses of its row (s2,
-n2d and n2) over the diffusion, so MB1, MB2 and M7 went to four fingers of 3.5 µm. The first
-drawing of the re-sized amplifier put the 300 µm stage-2 pair in one row, 389 µm by 68 µm. The
-stage-2 pair is now folded into three rows and the stage-1 mirror into two, which gives 229 µm by
-88 µm at the present sizes. The fold needs finger counts that divide by the row count, so the
-mirror has 18 fingers of 4.8 µm rather than 17 of 5 µm. Folding did not lower the wiring
-capacitance. Most of the 210 fF to 220 fF that n1 and n1d carry to ground comes from the many
-fingers of the stage-2 pair and the mirror and their buses, not from wire length.
-
-Extraction
-----------
-
-The extracted amplifier loses about 1 dB of gain margin (13.27 dB to 12.30 dB at ff_cold) and
-1.7° of phase margin (58.7° to 57.0° at ff_cold) against its schematic, from the MIM plate
-parasitics and the wiring. Its closed-loop bandwidth comes out 2 % higher (2.37 MHz to 2.42 MHz at
-ss_hot idle), which we have not traced further. The figures of both are in the README's table
-(``make results``) and in ``crossings/results.txt``.
+``make spread`` draws the pair, the mirror, the later stages and the network apart, as devices
+whose errors do not track. Its 1000 samples give an offset sigma 7 % to 15 % above the 40
+transistor samples at the five corners (0.398 mV against 0.345 mV at tt), inside twice the 11 %
+uncertainty of a 40-sample sigma. The 40 block samples have the pair and the mirror anti-correlated
+by chance (-0.19 at tt), and because every corner uses the same seeds the model reads high at each
+of them. The gain sigma agrees within 5 % at every corner, since the network's ratio sets it.
 
 Design targets for the corners
 ------------------------------

@@ -23,6 +23,7 @@ CAPACITANCE_HZ = 1e6
 NOISE_FIT = (10.0, 1e7)
 VREF = 0.1
 SHUNT_POINTS = (0.25, 3.0)
+SHUNT_OHMS = 0.02
 IDEAL_RATIO = 10
 
 # Bench sources as in benches/fixture.inc, which holds a 5 pF load on out that these decks
@@ -129,8 +130,33 @@ def mismatch_deck():
     control = ""
     for index, load in enumerate(SHUNT_POINTS):
         control += (f"alter iload dc = {load}\nop\n"
-                    f"print v(sensep) v(out) v(nout) v(vref) > mm_{index}.txt\n")
+                    f"print v(sensep) v(out) v(nout) v(vref) v(xamp.n1d) > mm_{index}.txt\n")
     return _deck("lsa10 model: amplifier and network mismatch", MISMATCH_BODY, control)
+
+
+# Stage 1 alone: n1 and n1d held by sources, both inputs at the common mode of the middle of the
+# fit. With both nodes at 0 V the mirror is off and the sources carry the pair's own currents; at
+# the mirror's operating voltage they carry the pair's less the mirror's. xbias and xamp come first
+# in the same order as in the other decks, so the sample draws the same mismatch for them.
+STAGE1_BODY = FIXTURE + """xbias ibias vbp vbn vdd 0 lsa10_bias
+xamp inp inn out vbp vbn vdd 0 lsa10_amp
+vcm inp 0 dc {common}
+vinn inn inp 0
+rout out vmid 1meg
+vmid vmid 0 0.4
+vfd xamp.n1d 0 dc 0
+vf1 xamp.n1 0 dc 0
+"""
+
+
+def stage1_deck(mirror_volts):
+    common = (VREF + IDEAL_RATIO * sum(SHUNT_POINTS) / 2 * SHUNT_OHMS) / (IDEAL_RATIO + 1)
+    control = ""
+    for index, volts in enumerate((0.0, mirror_volts)):
+        control += (f"alter vfd dc = {volts:.9g}\nalter vf1 dc = {volts:.9g}\nop\n"
+                    f"print i(vfd) i(vf1) > s1_{index}.txt\n")
+    return _deck("lsa10 model: stage-1 pair and mirror currents", STAGE1_BODY.replace("{common}", f"{common:.9g}"),
+                 control)
 
 
 # running ngspice
@@ -355,7 +381,7 @@ def run_mismatch(folder):
     for index in range(len(SHUNT_POINTS)):
         values = measure.read_values(os.path.join(folder, f"mm_{index}.txt"))
         points.append({name.lower(): value for name, value in values.items()})
-    names = ("v(sensep)", "v(out)", "v(nout)", "v(vref)")
+    names = ("v(sensep)", "v(out)", "v(nout)", "v(vref)", "v(xamp.n1d)")
     for point in points:
         missing = [name for name in names if name not in point]
         if missing:
@@ -371,9 +397,30 @@ def run_mismatch(folder):
 
     # The ideal 5k/50k network refers the amplifier's own offset to the shunt by 11/10.
     amplifier_vos = figures["amp"][1] * IDEAL_RATIO / (IDEAL_RATIO + 1)
+
+    # stage-1 currents, with n1 and n1d at 0 V and at the sample's own mirror voltage
+    mirror_volts = sum(point["v(xamp.n1d)"] for point in points) / len(points)
+    simulate(folder, "stage1", stage1_deck(mirror_volts))
+    currents = []
+    for index in range(2):
+        values = {name.lower(): value
+                  for name, value in measure.read_values(os.path.join(folder, f"s1_{index}.txt")).items()}
+        missing = [name for name in ("i(vfd)", "i(vf1)") if name not in values]
+        if missing:
+            raise BlockError(f"stage 1: no {', '.join(missing)} printed")
+        currents.append(values)
+    pair = currents[0]["i(vf1)"] - currents[0]["i(vfd)"]
+    stage1 = currents[1]["i(vf1)"] - currents[1]["i(vfd)"]
+    if not currents[0]["i(vfd)"] > 0 or not currents[0]["i(vf1)"] > 0:
+        raise BlockError(f"stage 1: pair currents {currents[0]['i(vfd)']:g} A and {currents[0]['i(vf1)']:g} A "
+                         "at 0 V are not both positive")
+
     return [f"amp_vos_mv = {amplifier_vos * 1e3:.5g}",
             f"net_gain_vv = {figures['net'][0]:.6g}",
-            f"net_offset_mv = {figures['net'][1] * 1e3:.5g}"]
+            f"net_offset_mv = {figures['net'][1] * 1e3:.5g}",
+            f"pair_current_ua = {currents[0]['i(vfd)'] * 1e6:.6g}",
+            f"pair_delta_na = {pair * 1e9:.5g}",
+            f"stage1_delta_na = {stage1 * 1e9:.5g}"]
 
 
 def main(argv=None):

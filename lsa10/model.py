@@ -243,13 +243,20 @@ def network_offset(n, vref):
     return (out_zero - vref) / ratio(n)
 
 
+def amplifier_offset(dv_pair, dv_mirror, gm1, gm_mirror, vos_later):
+    """Offset at the amplifier input (V): the pair's gate mismatch, the mirror's referred by
+    gm_mirror/gm1, and the later stages' share. dv_pair is (I_M1 - I_M2)/gm1 and dv_mirror
+    (I_M4 - I_M3)/gm_mirror, each pair at equal gate voltages."""
+    return dv_pair + gm_mirror / gm1 * dv_mirror + vos_later
+
+
 def referred_offset(vos_amplifier, noise_gain, ideal, vos_network):
     """Offset at the shunt input: the amplifier's times the noise gain over the signal gain, plus the network's."""
     return vos_amplifier * noise_gain / ideal + vos_network
 
 
 def input_offset(vos_amplifier, n, vref):
-    """vos_amplifier is the pair's and the mirror's mismatch, with the later stages' share, at the amplifier input."""
+    """Offset at the shunt input for an amplifier offset (amplifier_offset) in the nominal network."""
     noise_gain = (n["r1a"] + n["r2a"]) / n["r1a"]
     return referred_offset(vos_amplifier, noise_gain, ratio(n), network_offset(n, vref))
 

@@ -79,23 +79,43 @@ def draw(rng, samples, count):
     return {name: drawn[:, index] for index, name in enumerate(samples)}
 
 
+BLOCK_FIGURES = ("amp_vos_mv", "net_gain_vv", "net_offset_mv", "pair_delta_na", "stage1_delta_na")
+
+
+def stage1_transconductances(parameters):
+    # The mismatch runs sit between the idle and the 60 mV operating points, so take the mean.
+    gm1 = (parameters["idle"]["gm1"] + parameters["full"]["gm1"]) / 2
+    gm_mirror = (parameters["idle"]["gm4"] + parameters["full"]["gm4"]) / 2
+    return gm1, gm_mirror
+
+
+def amplifier_terms(parameters, blocks):
+    """The pair's and the mirror's gate mismatch and the later stages' share (mV), each block sample."""
+    gm1, gm_mirror = stage1_transconductances(parameters)
+    pair = -blocks["pair_delta_na"] * 1e-6 / gm1
+    mirror = (blocks["pair_delta_na"] - blocks["stage1_delta_na"]) * 1e-6 / gm_mirror
+    stage1 = model.amplifier_offset(pair, mirror, gm1, gm_mirror, 0.0)
+    return {"pair": pair, "mirror": mirror, "later": blocks["amp_vos_mv"] - stage1}
+
+
 def model_spread(parameters, blocks, rng, count):
-    """Gain and offset of count model samples, from the block spreads and the model's loop gain."""
-    amplifier = draw(rng, {"vos": blocks["amp_vos_mv"]}, count)
+    """Gain and offset of count model samples: the pair, the mirror and the later stages drawn apart,
+    as devices that do not match each other's errors, and the network's ratio and offset together."""
+    terms = amplifier_terms(parameters, blocks)
+    drawn = {name: draw(rng, {name: values}, count)[name] for name, values in terms.items()}
     network_draws = draw(rng, {"ratio": blocks["net_gain_vv"], "offset": blocks["net_offset_mv"]}, count)
-
-    return model_samples(parameters, {"amp_vos_mv": amplifier["vos"], "net_gain_vv": network_draws["ratio"],
-                                      "net_offset_mv": network_draws["offset"]})
+    return model_samples(parameters, drawn, network_draws["ratio"], network_draws["offset"])
 
 
-def model_samples(parameters, blocks):
-    """The model's gain and offset for each block-run sample as it stands, without drawing."""
+def model_samples(parameters, terms, ratio, network_offset):
+    """The model's gain and offset for given amplifier terms and network samples."""
     network = parameters["network"]
     t0 = abs(model.return_ratio(parameters["full"], network, np.array([model.SWEEP[0]]))[0])
+    gm1, gm_mirror = stage1_transconductances(parameters)
+    vos = model.amplifier_offset(terms["pair"], terms["mirror"], gm1, gm_mirror, terms["later"])
     noise_gain = (network["r1a"] + network["r2a"]) / network["r1a"]
-    ratio = blocks["net_gain_vv"]
     gain = model.closed_loop_gain(ratio, t0)
-    offset = model.referred_offset(blocks["amp_vos_mv"], noise_gain, ratio, blocks["net_offset_mv"])
+    offset = model.referred_offset(vos, noise_gain, ratio, network_offset)
     return gain, offset
 
 
@@ -116,11 +136,12 @@ def spread_record(runs, corners, count, seed, transistor_samples):
         parameters = model.read_parameters(os.path.join(runs, f"model-{corner}", "spec", "model", corner,
                                                         "parameters.toml"))
         blocks = sample_figures(os.path.join(runs, f"blocks-{corner}"), "block_mismatch", corner,
-                                "command.log", ("amp_vos_mv", "net_gain_vv", "net_offset_mv"),
-                                transistor_samples)
+                                "command.log", BLOCK_FIGURES, transistor_samples)
         transistors = sample_figures(os.path.join(runs, f"dc-{corner}"), "dc", corner, "post.log",
                                      ("gain_vv", "offset_mv"), transistor_samples)
         gain, offset = model_spread(parameters, blocks, rng, count)
+        terms = amplifier_terms(parameters, blocks)
+        gm1, gm_mirror = stage1_transconductances(parameters)
         entry = {
             "model_gain_mean_vv": gain.mean(), "model_gain_sigma_vv": gain.std(ddof=1),
             "model_offset_mean_mv": offset.mean(), "model_offset_sigma_mv": offset.std(ddof=1),
@@ -129,6 +150,12 @@ def spread_record(runs, corners, count, seed, transistor_samples):
             "transistor_offset_mean_mv": transistors["offset_mv"].mean(),
             "transistor_offset_sigma_mv": transistors["offset_mv"].std(ddof=1),
             "block_amp_vos_sigma_mv": blocks["amp_vos_mv"].std(ddof=1),
+            "block_pair_sigma_mv": terms["pair"].std(ddof=1),
+            "block_mirror_sigma_mv": terms["mirror"].std(ddof=1),
+            "mirror_gain": gm_mirror / gm1,
+            "block_mirror_share_sigma_mv": (gm_mirror / gm1 * terms["mirror"]).std(ddof=1),
+            "block_later_sigma_mv": terms["later"].std(ddof=1),
+            "block_later_mean_mv": terms["later"].mean(),
             "block_net_gain_sigma_vv": blocks["net_gain_vv"].std(ddof=1),
             "block_net_offset_sigma_mv": blocks["net_offset_mv"].std(ddof=1),
         }
@@ -142,12 +169,13 @@ def spread_record(runs, corners, count, seed, transistor_samples):
         # Sample k of the block runs and of the dc runs draws the same device mismatch, because
         # both decks place the blocks in the same order under the same seed. The model's
         # equations applied sample by sample then show how well they split the front end.
-        same_gain, same_offset = model_samples(parameters, blocks)
+        same_gain, same_offset = model_samples(parameters, terms, blocks["net_gain_vv"], blocks["net_offset_mv"])
         entry["same_draw_gain_error_rms_vv"] = np.sqrt(np.mean((same_gain - transistors["gain_vv"]) ** 2))
         entry["same_draw_offset_error_rms_mv"] = np.sqrt(np.mean((same_offset - transistors["offset_mv"]) ** 2))
-        entry["agreement"] = (f"gain sigma {gain_words}; offset sigma {offset_words}; the two {transistor_samples}-sample "
-                              "sets share their mismatch draws, so this is no independent estimate, and "
-                              "sample by sample the model's equations give the transistors' offset to "
+        entry["agreement"] = (f"gain sigma {gain_words}; offset sigma {offset_words}; the model draws the pair, "
+                              "the mirror and the later stages apart from their block spreads, and the "
+                              f"{transistor_samples}-sample sets of the blocks and the transistors share their "
+                              "mismatch draws; sample by sample the model's equations give the transistors' offset to "
                               f"{entry['same_draw_offset_error_rms_mv'] * 1e3:.2g} uV rms and their gain to "
                               f"{entry['same_draw_gain_error_rms_vv']:.2g} V/V rms")
         record[corner] = (entry, gain, offset, transistors)

@@ -358,3 +358,11 @@ def test_input_noise_adds_network_and_amplifier():
     network_part = model.network_noise(parameters["network"], parameters["temp_c"])
     assert model.input_noise(parameters, np.array([1e5]))[0] == pytest.approx(
         math.hypot(amplifier_part, network_part), rel=1e-12, abs=0)
+
+
+def test_amplifier_offset_pair_mirror_and_later():
+    # 0.2 mV on the pair, 0.3 mV on the mirror seen through 0.6 mS / 0.75 mS, 0.05 mV later
+    assert model.amplifier_offset(0.2e-3, 0.3e-3, 0.75e-3, 0.6e-3, 0.05e-3) == pytest.approx(
+        0.2e-3 + 0.8 * 0.3e-3 + 0.05e-3, rel=1e-12, abs=0)
+    assert model.amplifier_offset(0.2e-3, -0.3e-3, 0.75e-3, 0.6e-3, 0.0) == pytest.approx(
+        -0.04e-3, rel=1e-9, abs=0)

@@ -26,12 +26,20 @@ BLOCKS = {
     "amp_vos_mv": np.array([0.42, -0.65, 0.18, -0.07, 0.31]),
     "net_gain_vv": np.array([10.012, 9.981, 10.004, 9.993, 10.021]),
     "net_offset_mv": np.array([0.034, -0.052, 0.011, -0.018, 0.047]),
+    "pair_delta_na": np.array([-120.0, 310.0, 40.0, -95.0, 15.0]),
+    "stage1_delta_na": np.array([-280.0, 450.0, -140.0, 60.0, -230.0]),
 }
+
+# typical.toml: gm1 = 0.713 mS and gm4 = 0.718 mS at both operating points
+GM1 = 0.713e-3
+GM_MIRROR = 0.718e-3
 
 SPREAD_KEYS = [
     "model_gain_mean_vv", "model_gain_sigma_vv", "model_offset_mean_mv", "model_offset_sigma_mv",
     "transistor_gain_mean_vv", "transistor_gain_sigma_vv", "transistor_offset_mean_mv",
-    "transistor_offset_sigma_mv", "block_amp_vos_sigma_mv", "block_net_gain_sigma_vv",
+    "transistor_offset_sigma_mv", "block_amp_vos_sigma_mv", "block_pair_sigma_mv", "block_mirror_sigma_mv",
+    "mirror_gain", "block_mirror_share_sigma_mv", "block_later_sigma_mv", "block_later_mean_mv",
+    "block_net_gain_sigma_vv",
     "block_net_offset_sigma_mv", "gain_sigma_ratio", "offset_sigma_ratio",
     "same_draw_gain_error_rms_vv", "same_draw_offset_error_rms_mv", "agreement",
 ]
@@ -183,25 +191,46 @@ def test_sample_figures_stray_folder_raises(tmp_path):
 
 # model_samples
 
+def test_amplifier_terms_known_currents():
+    parameters = typical()
+    blocks = {"amp_vos_mv": np.array([-0.05, 0.2]), "pair_delta_na": np.array([-100.0, 50.0]),
+              "stage1_delta_na": np.array([70.0, -20.0])}
+    terms = records.amplifier_terms(parameters, blocks)
+
+    # pair: -(I_M2 - I_M1)/gm1; mirror: (I_M4 - I_M3)/gm_mirror with I_M4 - I_M3 = pair - stage1
+    assert terms["pair"] == pytest.approx([100e-9 / GM1 * 1e3, -50e-9 / GM1 * 1e3], rel=1e-9, abs=0)
+    assert terms["pair"][0] == pytest.approx(0.140252, rel=1e-5, abs=0)
+    assert terms["mirror"] == pytest.approx([-170e-9 / GM_MIRROR * 1e3, 70e-9 / GM_MIRROR * 1e3],
+                                            rel=1e-9, abs=0)
+
+    # stage 1 alone is -stage1/gm1, so the later stages keep the rest of the amplifier's offset
+    assert terms["later"] == pytest.approx([-0.05 + 70e-9 / GM1 * 1e3, 0.2 - 20e-9 / GM1 * 1e3],
+                                           rel=1e-9, abs=0)
+
+
 def test_model_samples_gain_and_offset():
     parameters = typical()
     t0 = t0_full(parameters)
     assert t0 == pytest.approx(T0_FULL, rel=1e-5, abs=0)
 
-    blocks = {"amp_vos_mv": np.array([0.8, -0.3]), "net_gain_vv": np.array([10.02, 9.95]),
-              "net_offset_mv": np.array([0.05, -0.12])}
-    gain, offset = records.model_samples(parameters, blocks)
+    terms = {"pair": np.array([0.3, -0.1]), "mirror": np.array([0.5, 0.2]), "later": np.array([0.0, 0.05])}
+    ratio = np.array([10.02, 9.95])
+    network_offset = np.array([0.05, -0.12])
+    gain, offset = records.model_samples(parameters, terms, ratio, network_offset)
 
     # 10.02 x 357.094/358.094 and 9.95 x 357.094/358.094
     assert gain == pytest.approx([9.992019, 9.922214], rel=1e-6, abs=0)
-    assert gain == pytest.approx(blocks["net_gain_vv"] * t0 / (1 + t0), rel=1e-12, abs=0)
+    assert gain == pytest.approx(ratio * t0 / (1 + t0), rel=1e-12, abs=0)
 
-    # 0.8 x 11/10.02 + 0.05 and -0.3 x 11/9.95 - 0.12
-    assert offset == pytest.approx([0.928244, -0.451658], rel=1e-5, abs=0)
+    # vos = pair + (0.718/0.713) mirror + later = 0.803506 and 0.151403 mV, then 11/ratio and the network
+    vos = np.array([0.3 + GM_MIRROR / GM1 * 0.5, -0.1 + GM_MIRROR / GM1 * 0.2 + 0.05])
+    assert vos == pytest.approx([0.803506, 0.151403], rel=1e-5, abs=0)
+    assert offset == pytest.approx(vos * NOISE_GAIN / ratio + network_offset, rel=1e-12, abs=0)
 
-    swapped = dict(blocks, amp_vos_mv=-blocks["amp_vos_mv"])
-    _, offset_swapped = records.model_samples(parameters, swapped)
-    assert offset_swapped == pytest.approx([-0.828244, 0.211658], rel=1e-5, abs=0)
+    swapped = dict(terms, mirror=-terms["mirror"])
+    _, offset_swapped = records.model_samples(parameters, swapped, ratio, network_offset)
+    vos_swapped = np.array([0.3 - GM_MIRROR / GM1 * 0.5, -0.1 - GM_MIRROR / GM1 * 0.2 + 0.05])
+    assert offset_swapped == pytest.approx(vos_swapped * NOISE_GAIN / ratio + network_offset, rel=1e-12, abs=0)
 
 
 def test_model_samples_use_full_table():
@@ -210,9 +239,9 @@ def test_model_samples_use_full_table():
     t0_idle = t0_full(idle)
     assert abs(t0_idle / T0_FULL - 1) > 0.01
 
-    blocks = {name: values[:2] for name, values in BLOCKS.items()}
-    gain, _ = records.model_samples(parameters, blocks)
-    assert gain == pytest.approx(blocks["net_gain_vv"] * T0_FULL / (1 + T0_FULL), rel=1e-6, abs=0)
+    terms = records.amplifier_terms(parameters, {name: values[:2] for name, values in BLOCKS.items()})
+    gain, _ = records.model_samples(parameters, terms, BLOCKS["net_gain_vv"][:2], BLOCKS["net_offset_mv"][:2])
+    assert gain == pytest.approx(BLOCKS["net_gain_vv"][:2] * T0_FULL / (1 + T0_FULL), rel=1e-6, abs=0)
 
 
 # draw
@@ -303,8 +332,14 @@ def test_spread_record_from_exact_samples(tmp_path):
     loop = T0_FULL / (1 + T0_FULL)
     assert entry["model_gain_sigma_vv"] == pytest.approx(BLOCKS["net_gain_vv"].std(ddof=1) * loop, rel=0.03)
     assert entry["model_gain_mean_vv"] == pytest.approx(BLOCKS["net_gain_vv"].mean() * loop, rel=1e-4)
-    offset_sigma = math.hypot(1.1 * BLOCKS["amp_vos_mv"].std(ddof=1), BLOCKS["net_offset_mv"].std(ddof=1))
+    # The pair, the mirror and the later stages are drawn apart, so their sigmas add in quadrature.
+    terms = records.amplifier_terms(typical(), BLOCKS)
+    vos_sigma = math.sqrt(terms["pair"].std(ddof=1) ** 2 + (GM_MIRROR / GM1 * terms["mirror"].std(ddof=1)) ** 2
+                          + terms["later"].std(ddof=1) ** 2)
+    offset_sigma = math.hypot(1.1 * vos_sigma, BLOCKS["net_offset_mv"].std(ddof=1))
     assert entry["model_offset_sigma_mv"] == pytest.approx(offset_sigma, rel=0.03)
+    assert entry["mirror_gain"] == pytest.approx(GM_MIRROR / GM1, rel=1e-9, abs=0)
+    assert entry["block_pair_sigma_mv"] == pytest.approx(terms["pair"].std(ddof=1), rel=1e-9, abs=0)
     assert entry["gain_sigma_ratio"] == pytest.approx(1, abs=0.03)
     assert entry["agreement"].startswith("gain sigma agrees")
 
