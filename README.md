@@ -55,7 +55,7 @@ Open items, misses included, are listed in `signoff/pending`, which CI prints. T
 
 ## Model
 
-`lsa10/model.py` writes the front end as equations: the closed-loop gain (R2/R1) T/(1 + T), the offset as the amplifier's referred through the noise gain plus the network's, the bandwidth as |H(jω)| of one nodal admittance over inp, inn, n1d, n1, n2 and out with the network and the 5 pF load, and the input noise as the network's thermal noise plus the amplifier's white and flicker noise and the later stages' noise that rises above the first stage's pole. Its parameters come from block runs at the corner. The model bench of `signoff/lsa10.toml` (`python3 -m lsa10.blocks bench`) injects ac current at the amplifier's stage nodes and pins inside the front end's operating point, reads the network at its six ports and the amplifier's .noise, and builds the model. It then runs the whole front end's ac response (out over V(sensep) - V(sensen)) and prints bw_error_pct at idle and at 60 mV, with the model's own bandwidth, phase margin, gain and noise beside it. The sizing (`lsa10/nmcf.py`) takes its loop from the same model and its margins from the testbenches' own routine.
+`lsa10/model.py` writes the front end as equations: the closed-loop gain (R2/R1) T/(1 + T), the offset as the pair's and the mirror's mismatch with a small share of the later stages, referred through the noise gain, plus the network's, the bandwidth as |H(jω)| of one nodal admittance over inp, inn, n1d, n1, n2 and out with the network and the 5 pF load, and the input noise as the network's thermal noise plus the amplifier's white and flicker noise and the later stages' noise that rises above the first stage's pole. Its parameters come from block runs at the corner. The model bench of `signoff/lsa10.toml` (`python3 -m lsa10.blocks bench`) injects ac current at the amplifier's stage nodes and pins inside the front end's operating point, reads the network at its six ports and the amplifier's .noise, and builds the model. It then runs the whole front end's ac response (out over V(sensep) - V(sensen)) and prints bw_error_pct at idle and at 60 mV, with the model's own bandwidth, phase margin, gain and noise beside it. The sizing (`lsa10/nmcf.py`) takes its loop from the same model and its margins from the testbenches' own routine.
 
 The records too long for CI are make targets whose results are committed, misses included. They run on the extracted amplifier through `model/lsa10_model.toml`, which adds the block mismatch runs and a noise sweep to the signoff configuration.
 
