@@ -26,17 +26,8 @@ SHUNT_POINTS = (0.25, 3.0)
 SHUNT_OHMS = 0.02
 IDEAL_RATIO = 10
 
-# Bench sources as in benches/fixture.inc, which holds a 5 pF load on out that these decks
-# must not have on the amplifier's own output.
-FIXTURE = """vsup vsupply 0 {vdd}
-rsup vsupply vdd 0.1
-ibench vdd ibias 10u
-ribench vdd ibias 10meg
-vrefsrc vrefs 0 0.1
-rref vrefs vref 10
-rshunt sensep shunt_l 20m
-lshunt shunt_l 0 1n
-"""
+# The testbenches' own bench models: supply, bias current, reference, shunt and the 5 pF load on out
+FIXTURE = f".include {ROOT}/benches/fixture.inc\nvsup vsupply 0 {{vdd}}\n"
 
 
 class BlockError(RuntimeError):
@@ -54,11 +45,11 @@ def _deck(title, body, control):
 
 # The amplifier sits in the front end's operating point, held through 1 GH chokes, while its
 # output and pins are free at ac: the pins through 1 F to their drive sources, the output alone.
+# The network and the fixture's load stay on out, behind the choke.
 AMPLIFIER_BODY = FIXTURE + """iload 0 sensep dc {load}
 xbias ibias vbp vbn vdd 0 lsa10_bias
-xrnet sensep 0 vref fb rinp rinn 0 lsa10_rnet
-cadc fb 0 5p
-lout outa fb 1e9
+xrnet sensep 0 vref out rinp rinn 0 lsa10_rnet
+lout outa out 1e9
 linp rinp inp 1e9
 cinp inp acp 1
 vinp acp 0 dc 0 ac 0
@@ -103,7 +94,7 @@ def network_deck():
 
 
 def reference_deck():
-    body = FIXTURE + f".include {ROOT}/cells/spice/lsa10.spice\ncadc out 0 5p\n"
+    body = FIXTURE + f".include {ROOT}/cells/spice/lsa10.spice\n"
     body += "iload 0 sensep dc 0 ac 1\nvkelvin sensen 0 0\nxdut sensep sensen vref ibias out vdd 0 lsa10\n"
     control = ""
     for point, load in LOADS.items():

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lsa10 import measure, results
+from lsa10 import measure, model, records, results
 
 IDEAL_GAIN = 10.0
 SHUNT_RANGE_MV = (0.0, 60.0)
@@ -201,18 +201,10 @@ class Runs:
 
     def samples(self, bench, corner, count, names):
         """Each name's values over the mismatch samples 1 to count, from their post.log."""
-        folders = self.folder.joinpath(bench).glob(f"{corner}_sample_*")
-        numbers = sorted(int(match[1]) if (match := re.fullmatch(rf"{corner}_sample_(\d+)", folder.name)) else -1
-                         for folder in folders)
-        if numbers != list(range(1, count + 1)):
-            raise DatasheetError(f"{self.folder / bench}: {len(numbers)} samples at {corner}, expected 1 to {count}")
-        values = {name: [] for name in names}
-        for sample in numbers:
-            figures = read_figures(self.path(bench, f"{corner}_sample_{sample}", "post.log"),
-                                   {name: 1 for name in names})
-            for name in names:
-                values[name].append(figures[name][0])
-        return {name: np.array(found) for name, found in values.items()}
+        try:
+            return records.sample_figures(self.folder.parent, bench, corner, "post.log", names, count)
+        except records.RecordError as error:
+            raise DatasheetError(str(error)) from None
 
     def check(self, row, where, figures):
         """The run's own figures must be what signoff put into values.csv for the row."""
@@ -343,13 +335,10 @@ def read_noise_spectrum(path):
 
 
 def read_network(path):
-    record = read_toml(path)
-    table = _table(record, "network", path)
-    where = f"{path}, [network]"
-    network = {key: _float(table, key, where) for key in ("r1a", "r2a", "r1b", "r2b")}
-    if min(network.values()) <= 0:
-        raise DatasheetError(f"{where}: a resistance is not positive")
-    return network
+    try:
+        return model.read_parameters(path)["network"]
+    except model.ModelError as error:
+        raise DatasheetError(str(error)) from None
 
 
 # arithmetic
@@ -364,9 +353,8 @@ def offset_drift(cold, hot, span_c):
 
 
 def sigma_agrees(model_sigma, transistor_sigma, samples):
-    # A sigma from n samples is itself known to about 1/sqrt(2 (n - 1)); the spread record
-    # calls the model in agreement within twice that.
-    return abs(model_sigma / transistor_sigma - 1) <= 2 / math.sqrt(2 * (samples - 1))
+    # the spread record's own criterion
+    return records.sigma_within(model_sigma, transistor_sigma, samples)
 
 
 def reading_errors(shunt, out, vref, points_mv):

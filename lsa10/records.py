@@ -119,11 +119,20 @@ def model_samples(parameters, terms, ratio, network_offset):
     return gain, offset
 
 
+def sigma_uncertainty(samples):
+    """Relative uncertainty of a sigma from n samples, 1/sqrt(2 (n - 1)), 11 % at 40."""
+    return 1 / math.sqrt(2 * (samples - 1))
+
+
+def sigma_within(model_sigma, transistor_sigma, samples):
+    """The model's sigma within twice the uncertainty of the transistors' n-sample sigma."""
+    return abs(model_sigma / transistor_sigma - 1) <= 2 * sigma_uncertainty(samples)
+
+
 def agreement(model_sigma, transistor_sigma, samples):
-    # With n samples the transistors' sigma itself is known to about 1/sqrt(2 (n - 1)), 11 % at 40.
-    spread = 1 / math.sqrt(2 * (samples - 1))
+    spread = sigma_uncertainty(samples)
     ratio = model_sigma / transistor_sigma
-    where = "within" if abs(ratio - 1) <= 2 * spread else "beyond"
+    where = "within" if sigma_within(model_sigma, transistor_sigma, samples) else "beyond"
     word = "agrees" if where == "within" else "disagrees"
     return ratio, (f"{word} ({ratio:.2f} of the transistors' sigma, {where} twice its {samples}-sample "
                    f"uncertainty of {spread:.0%})")
