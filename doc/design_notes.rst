@@ -99,6 +99,16 @@ Testbench slips
   analysis has run. The mismatch and loop testbenches keep the plot's name in a variable.
 - xschem comments out the top cell's ``.subckt`` lines. The Makefile restores them, so that plain
   decks (the sizing operating point) can include the netlists.
+- The model bench first read a log as failed only on error lines without "warning". ngspice reports
+  an element line it drops ("is not a valid ... line, ignored") as a warning and a misspelt control
+  command as "no such command", and exits 0, so such a deck passed. The tests of
+  ``lsa10/blocks.py`` caught it, and both are now fatal.
+- The same check then also took "singular matrix" as fatal, and the model bench failed at ss_cold
+  on the schematic amplifier, where ngspice prints that warning before gmin stepping converges
+  (the ac testbench logs the same line). The warning is no longer fatal; a run that does not
+  converge still ends in an error line or a missing result file.
+- A noise analysis run after six ac analyses is not plot noise1, so the model bench runs the
+  amplifier's ``.noise`` first.
 
 Loop gain at idle and the headroom chain
 ----------------------------------------
@@ -167,14 +177,16 @@ passives in the scratch sweep. The sizing was then asked for 68° and 28 dB, and
 The sizing now takes its loop from the model (``model.ideal_loop_gain``, with n1d and gm4 read
 from the operating point) and its margins from the testbenches' own routine. The mirror pole
 explains only about 4.5 dB of the gap. At the drawn pair the sizing's loop reads 68.7° and
-23.7 dB, while the extracted amplifier gives 63.8° and 14.4 dB at typical. The model's parameters
-from the extracted amplifier (``model/parameters_tt.toml``) account for the rest: the stage-2
+23.7 dB, while the extracted amplifier gives 63.8° and 14.4 dB at typical (``make results``).
+One-off evaluations of the model with its parameters from the extracted amplifier
+(``model/parameters_tt.toml``, not committed as runs) account for the rest: the stage-2
 input transcapacitance c_s2 (0.72 pF) costs about 5 dB, c_gd4 a little more, and the network and
 input pins bring the loop to 63.5° and 14.8 dB, as on the transistors. The sizing has no reading
 of these, so ``make sizing`` asks for 68.5° and 23.6 dB, the ideal-input loop's reading of the
 drawn pair. These remain targets of the sizing loop, not of the transistors, and must be set again
 from the transistor runs when the circuit changes. The script's default targets (62° and 10 dB)
-would choose Cm1 = 1.35 pF and Cm2 = 0.20 pF, which the full model puts at 53.5° and 5.4 dB at idle.
+would choose Cm1 = 1.35 pF and Cm2 = 0.20 pF, which the full model with the typical record puts at
+53.5° and 5.4 dB at idle (a one-off evaluation, not committed).
 
 The model
 ---------
@@ -189,7 +201,8 @@ extracted netlist, where the devices are renumbered. Conductances are read at 10
 capacitances at 1 MHz. The network is read the same way at its six ports.
 
 A first model with only the node capacitances, the Miller capacitors and the transconductances was
-8.7 % low on bandwidth at typical idle. Two couplings made the difference: the stage-2 pair's input
+8.7 % low on bandwidth at typical idle (a scratch prototype of the model bench on the extracted
+amplifier at tt, not committed). Two couplings made the difference there: the stage-2 pair's input
 transcapacitance c_s2 (+10 %) and the network's own capacitance (+1.6 %). With them the model is
 within 0.34 % at typical idle and within 1.68 % at every corner and both operating points on the
 extracted amplifier (``make results`` of this revision, the model row of ``signoff/lsa10.toml``);
@@ -220,7 +233,7 @@ the model's equations give the transistors' offset to 2 µV rms.
 
 ``make spread`` draws the pair, the mirror, the later stages and the network apart, as devices
 whose errors do not track. Its 1000 samples give an offset sigma 7 % to 15 % above the 40
-transistor samples at the five corners (0.398 mV against 0.345 mV at tt), inside twice the 11 %
+transistor samples of the dc testbench on the extracted amplifier at the five corners (0.398 mV against 0.345 mV at tt), inside twice the 11 %
 uncertainty of a 40-sample sigma. The 40 block samples have the pair and the mirror anti-correlated
 by chance (-0.19 at tt), and because every corner uses the same seeds the model reads high at each
 of them. The gain sigma agrees within 5 % at every corner, since the network's ratio sets it.

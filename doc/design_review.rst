@@ -77,8 +77,9 @@ Findings of the first review
        devices 96 µm², and the offset budget counts both.
      - Covered. offset_sigma at typical is 0.89 mV over 40 samples. The typical operating point
        of the sizing gives gm3/gm1 = 0.254 mS / 0.277 mS = 0.92. On the present circuit the
-       stage-1 block run of ``make spread`` splits the amplifier's offset sigma at tt into
-       0.185 mV from the pair and 0.294 mV from the mirror (gm_mirror/gm1 = 1.00).
+       stage-1 block run of ``make spread`` (extracted amplifier) splits the amplifier's offset
+       sigma at tt into 0.185 mV from the pair and 0.294 mV from the mirror
+       (gm_mirror/gm1 = 1.00).
    * - R7
      - The strong-inversion headroom test overstates the pair margin, and the chain is tightest
        hot, worst at sf_hot.
