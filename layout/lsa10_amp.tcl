@@ -13,9 +13,13 @@ set size(M8) {6 0.3 1}
 set size(M9) {6 0.3 1}
 set size(MP) {60 0.3 10}
 set size(MN) {124.8 4 26}
+set size(MU2) {1 0.5 1}
+set size(MIP) {1 0.5 1}
+set size(MIN) {0.5 0.5 1}
+set size(MD) {1 0.5 1}
 
 # Miller capacitor sides (um)
-set cm1_side 48.9
+set cm1_side 35.07
 set cm2_side 29.4
 
 # Rows that the stage-2 pair and the stage-1 mirror fold into
@@ -46,6 +50,10 @@ array set terminals {
     M9 {vdd n2 n2d}
     MP {vdd out n2}
     MN {vss out n1}
+    MU2 {vdd n2 en}
+    MIP {vdd enb en}
+    MIN {vss enb en}
+    MD {vss out enb}
 }
 
 drc off
@@ -296,13 +304,11 @@ proc row_route {row} {
     set low_edge 1e9
     set high_edge -1e9
     set row_right 0
-    set min_width 1e9
     foreach name $members {
         set unit $units($name)
         set low_edge [expr {min($low_edge, [dict get $unit low])}]
         set high_edge [expr {max($high_edge, [dict get $unit high])}]
         set row_right [expr {max($row_right, [dict get $unit right])}]
-        set min_width [expr {min($min_width, [dict get $unit high] - [dict get $unit low])}]
     }
     set row_left [dict get $units([lindex $members 0]) left]
 
@@ -324,30 +330,48 @@ proc row_route {row} {
 
     # rail columns
     set buses {}
+    set column_low {}
     foreach name $members {
         set unit $units($name)
         foreach column [dict get $unit columns] {
             lassign $column x net
             if {$net eq $rail} {
-                rect m1 [expr {$x - 0.15}] $tie_y [expr {$x + 0.15}] [expr {[dict get $unit low] + 0.5}]
+                set unit_low [dict get $unit low]
+                set unit_high [dict get $unit high]
+                # stop short of a narrow unit's gate contact (M1.b)
+                set reach [expr {min($unit_low + 0.5, ($unit_low + $unit_high) / 2)}]
+                rect m1 [expr {$x - 0.15}] $tie_y [expr {$x + 0.15}] $reach
+                # The generator's column Metal2 on a diffusion under 0.72 um is below the minimum area (M2.d).
+                if {$unit_high - $unit_low < 0.72} {
+                    rect m2 [expr {$x - 0.1}] [expr {$unit_low - 0.3}] [expr {$x + 0.1}] [expr {$unit_low + 0.3}]
+                }
             } else {
                 dict lappend buses $net $x
+                dict set column_low $x [dict get $unit low]
             }
         }
     }
 
     # source and drain buses
+    # A unit narrower than the row reaches the tracks below its diffusion with a Metal2 stub.
     set intervals [bus_intervals $buses]
     set tracks [assign_tracks $intervals]
     set count [llength [lsort -unique [dict values $tracks]]]
-    if {0.6 + ($count - 1) * $track_pitch + $track_width > $min_width} {
-        error "row $row: $count bus tracks do not fit in $min_width um of diffusion"
+    set depth [expr {$high_edge - $low_edge}]
+    if {0.6 + ($count - 1) * $track_pitch + $track_width > $depth} {
+        error "row $row: $count bus tracks do not fit in $depth um of diffusion"
     }
     foreach interval $intervals {
         lassign $interval net low high
         set y [expr {$edge_y - 0.6 - [dict get $tracks $net] * $track_pitch}]
         rect m3 $low [expr {$y - $track_width / 2}] $high [expr {$y + $track_width / 2}]
-        foreach x [dict get $buses $net] {via via2 $x $y}
+        foreach x [dict get $buses $net] {
+            set bottom [dict get $column_low $x]
+            if {$y - 0.3 < $bottom} {
+                rect m2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$bottom + 0.3}]
+            }
+            via via2 $x $y
+        }
         if {[vertical_x $net] ne ""} {
             via via3 [vertical_x $net] $y
             add_drop $net $y
@@ -430,29 +454,33 @@ proc miller {name side net x y} {
 
 # Floorplan
 # The Miller capacitors are stacked on the left from the output PMOS upwards, and a channel of
-# Metal4 verticals joins them to the rows. From the bottom the rows hold the output PMOS with
-# the stage-2 mirror and the stage-1 tail, the folded stage-2 pair, the folded stage-1 mirror
-# with the output NMOS and the stage-2 tail, and the input pair.
+# Metal4 verticals joins them to the rows. From the bottom the rows hold the power-down PMOS and
+# the output PMOS with the stage-2 mirror and the stage-1 tail, the folded stage-2 pair with the
+# power-down NMOS at the end of its lowest row, the folded stage-1 mirror with the output NMOS and
+# the stage-2 tail, and the input pair.
 
 # Buses take their tracks in this order from the gate side. It puts s2 rather than n2 beside the
 # stage-2 gate buses and keeps s2 away from n1d in the mirror rows.
-set vertical_order {vdd vss s2 out n2 n1 n2d n1d ps}
+set vertical_order {vdd vss s2 out n2 n1 n2d n1d ps en enb}
 set cap_column [expr {max($cm1_side, $cm2_side) + 1.2}]
 set channel_left [expr {$cap_column + 4.6}]
 set channel_right [expr {$channel_left + 0.6 + [llength $vertical_order] * $vertical_pitch}]
 set rows_left [expr {$channel_right + 1.0}]
 set row_order {}
 
-# output PMOS, stage-2 mirror and stage-1 tail
+# power-down PMOS, output PMOS, stage-2 mirror and stage-1 tail
 row_begin mirror2 pmos vdd [next_edge {MP M8 M0}]
-set x [row_device mirror2 MP [lindex $size(MP) 2] $rows_left]
+set x [row_device mirror2 MIP [lindex $size(MIP) 2] $rows_left]
+set x [row_device mirror2 MU2 [lindex $size(MU2) 2] $x]
+set x [row_device mirror2 MP [lindex $size(MP) 2] $x]
 set x [row_pair mirror2 M8 M9 [lindex $size(M8) 2] $x]
 row_device mirror2 M0 [lindex $size(M0) 2] $x
 row_route mirror2
 
-# stage-2 pair
+# stage-2 pair, with the power-down NMOS after it in the lowest row
 # Each row swaps the devices of the row below. That keeps a common centroid over an even number
-# of rows, or over any number where a row is symmetric about its centre.
+# of rows, or over any number where a row is symmetric about its centre. The pair rows end well
+# short of the mirror rows, so the power-down NMOS add no width there.
 set fingers [even_share M5 $pair2_rows]
 set sequence [lindex [pair_sequence M5 M6 $fingers] 1]
 if {$pair2_rows % 2 && $sequence ne [lreverse $sequence]} {
@@ -461,7 +489,11 @@ if {$pair2_rows % 2 && $sequence ne [lreverse $sequence]} {
 set pair {M5 M6}
 for {set i 0} {$i < $pair2_rows} {incr i} {
     row_begin pair2_$i nmos vss [next_edge {M5 M6}]
-    row_pair pair2_$i {*}$pair $fingers $rows_left
+    set x [row_pair pair2_$i {*}$pair $fingers $rows_left]
+    if {$i == 0} {
+        set x [row_device pair2_0 MIN [lindex $size(MIN) 2] $x]
+        row_device pair2_0 MD [lindex $size(MD) 2] $x
+    }
     row_route pair2_$i
     set pair [lreverse $pair]
 }
@@ -503,7 +535,7 @@ row_route pair1
 # Miller capacitors, Cm2 level with the output PMOS
 set bottom [dict get $rows(mirror2) bottom]
 set top [miller Cm2 $cm2_side n2 0 $bottom]
-miller Cm1 $cm1_side n1 0 [expr {$top + 2.0}]
+miller Cm1a $cm1_side n1 0 [expr {$top + 2.0}]
 
 # Channel verticals
 foreach net $vertical_order {
@@ -518,7 +550,9 @@ foreach row $row_order {
 
 # Port labels, on a gate bus or on the channel vertical
 set index 1
-foreach {port row} {inp pair1 inn pair1 out {} vbp mirror2 vbn mirror1_0 vdd {} vss {}} {
+foreach {port row} {
+    inp pair1 inn pair1 out {} vbp mirror2 vbn mirror1_0 vdd {} vss {} n1 {} n1d {} en {}
+} {
     if {$row eq ""} {
         set x [vertical_x $port]
         set y [tcl::mathfunc::min {*}$drops($port)]

@@ -27,7 +27,7 @@ SHUNT_OHMS = 0.02
 IDEAL_RATIO = 10
 
 # The testbenches' own bench models: supply, bias current, reference, shunt and the 5 pF load on out
-FIXTURE = f".include {ROOT}/benches/fixture.inc\nvsup vsupply 0 {{vdd}}\n"
+FIXTURE = f".include {ROOT}/benches/fixture.inc\n.include {ROOT}/benches/modes.inc\nvsup vsupply 0 {{vdd}}\n"
 
 
 class BlockError(RuntimeError):
@@ -47,8 +47,8 @@ def _deck(title, body, control):
 # output and pins are free at ac: the pins through 1 F to their drive sources, the output alone.
 # The network and the fixture's load stay on out, behind the choke.
 AMPLIFIER_BODY = FIXTURE + """iload 0 sensep dc {load}
-xbias ibias vbp vbn vdd 0 lsa10_bias
-xrnet sensep 0 vref out rinp rinn 0 lsa10_rnet
+xbias ibias vbp vbn vdd 0 en lsa10_bias
+xrnet sensep 0 vref out rinp rinn 0 tap21 tap10 lsa10_rnet
 lout outa out 1e9
 linp rinp inp 1e9
 cinp inp acp 1
@@ -56,9 +56,11 @@ vinp acp 0 dc 0 ac 0
 linn rinn inn 1e9
 cinn inn acn 1
 vinn acn 0 dc 0 ac 0
-xamp inp inn outa vbp vbn vdd 0 lsa10_amp
-in1d 0 xamp.n1d dc 0 ac 0
-in1 0 xamp.n1 dc 0 ac 0
+xamp inp inn outa vbp vbn vdd 0 n1 n1d en lsa10_amp
+xtrim n1 n1d vbn vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10_trim
+xcmsw n1 outa vbp cmb cmo cmbp vdd 0 lsa10_cmsw
+in1d 0 n1d dc 0 ac 0
+in1 0 n1 dc 0 ac 0
 in2 0 xamp.n2 dc 0 ac 0
 iout 0 outa dc 0 ac 0
 """
@@ -72,7 +74,7 @@ def amplifier_deck(point):
                f"wrdata amp_{point}_noise.txt inoise_spectrum\nalter vinp acmag = 0\n")
     for node, source in SOURCES.items():
         control += (f"alter {source} acmag = 1\nac dec 20 10 1g\n"
-                    "let vd = v(xamp.n1d)\nlet v1 = v(xamp.n1)\nlet v2 = v(xamp.n2)\nlet vo = v(outa)\n"
+                    "let vd = v(n1d)\nlet v1 = v(n1)\nlet v2 = v(xamp.n2)\nlet vo = v(outa)\n"
                     "let ip = i(vinp)\nlet im = i(vinn)\n"
                     f"wrdata amp_{point}_{node}.txt vd v1 v2 vo ip im\nalter {source} acmag = 0\n")
     return _deck(f"lsa10 model: lsa10_amp at {point}", AMPLIFIER_BODY.replace("{load}", str(LOADS[point])), control)
@@ -84,7 +86,7 @@ NETWORK_BIAS = {"sensep": 0.0, "sensen": 0.0, "vref": VREF, "out": VREF, "inp": 
 
 def network_deck():
     body = "\n".join(f"v{port} {port} 0 dc {NETWORK_BIAS[port]} ac 0" for port in NETWORK_PORTS)
-    body += "\nxrnet sensep sensen vref out inp inn 0 lsa10_rnet\n"
+    body += "\nvtap21 tap21 0 0\nvtap10 tap10 0 {vdd}\nxrnet sensep sensen vref out inp inn 0 tap21 tap10 lsa10_rnet\n"
     currents = " ".join(f"i(v{port})" for port in NETWORK_PORTS)
     control = ""
     for port in NETWORK_PORTS:
@@ -95,7 +97,7 @@ def network_deck():
 
 def reference_deck():
     body = FIXTURE + f".include {ROOT}/cells/spice/lsa10.spice\n"
-    body += "iload 0 sensep dc 0 ac 1\nvkelvin sensen 0 0\nxdut sensep sensen vref ibias out vdd 0 lsa10\n"
+    body += "iload 0 sensep dc 0 ac 1\nvkelvin sensen 0 0\nxdut sensep sensen vref ibias out vdd 0 en tap21 tap10 cmb cmo cmbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10\n"
     control = ""
     for point, load in LOADS.items():
         control += (f"alter iload dc = {load}\nac dec 40 10 1g\n"
@@ -106,13 +108,15 @@ def reference_deck():
 # The same two shunt points as the mismatch testbench, with the amplifier closed by ideal
 # resistors so that only its own devices mismatch, and the network alone behind an ideal amplifier.
 MISMATCH_BODY = FIXTURE + """iload 0 sensep dc 0
-xbias ibias vbp vbn vdd 0 lsa10_bias
-xamp inp inn out vbp vbn vdd 0 lsa10_amp
+xbias ibias vbp vbn vdd 0 en lsa10_bias
+xamp inp inn out vbp vbn vdd 0 n1 n1d en lsa10_amp
+xtrim n1 n1d vbn vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10_trim
+xcmsw n1 out vbp cmb cmo cmbp vdd 0 lsa10_cmsw
 r1b sensep inp 5k
 r2b inp vref 50k
 r1a 0 inn 5k
 r2a inn out 50k
-xrnet sensep 0 vref nout ninp ninn 0 lsa10_rnet
+xrnet sensep 0 vref nout ninp ninn 0 tap21 tap10 lsa10_rnet
 enet nout 0 ninp ninn 1e7
 """
 
@@ -121,7 +125,7 @@ def mismatch_deck():
     control = ""
     for index, load in enumerate(SHUNT_POINTS):
         control += (f"alter iload dc = {load}\nop\n"
-                    f"print v(sensep) v(out) v(nout) v(vref) v(xamp.n1d) > mm_{index}.txt\n")
+                    f"print v(sensep) v(out) v(nout) v(vref) v(n1d) > mm_{index}.txt\n")
     return _deck("lsa10 model: amplifier and network mismatch", MISMATCH_BODY, control)
 
 
@@ -129,14 +133,16 @@ def mismatch_deck():
 # fit. With both nodes at 0 V the mirror is off and the sources carry the pair's own currents; at
 # the mirror's operating voltage they carry the pair's less the mirror's. xbias and xamp come first
 # in the same order as in the other decks, so the sample draws the same mismatch for them.
-STAGE1_BODY = FIXTURE + """xbias ibias vbp vbn vdd 0 lsa10_bias
-xamp inp inn out vbp vbn vdd 0 lsa10_amp
+STAGE1_BODY = FIXTURE + """xbias ibias vbp vbn vdd 0 en lsa10_bias
+xamp inp inn out vbp vbn vdd 0 n1 n1d en lsa10_amp
+xtrim n1 n1d vbn vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10_trim
+xcmsw n1 out vbp cmb cmo cmbp vdd 0 lsa10_cmsw
 vcm inp 0 dc {common}
 vinn inn inp 0
 rout out vmid 1meg
 vmid vmid 0 0.4
-vfd xamp.n1d 0 dc 0
-vf1 xamp.n1 0 dc 0
+vfd n1d 0 dc 0
+vf1 n1 0 dc 0
 """
 
 
@@ -372,7 +378,7 @@ def run_mismatch(folder):
     for index in range(len(SHUNT_POINTS)):
         values = measure.read_values(os.path.join(folder, f"mm_{index}.txt"))
         points.append({name.lower(): value for name, value in values.items()})
-    names = ("v(sensep)", "v(out)", "v(nout)", "v(vref)", "v(xamp.n1d)")
+    names = ("v(sensep)", "v(out)", "v(nout)", "v(vref)", "v(n1d)")
     for point in points:
         missing = [name for name in names if name not in point]
         if missing:
@@ -390,7 +396,7 @@ def run_mismatch(folder):
     amplifier_vos = figures["amp"][1] * IDEAL_RATIO / (IDEAL_RATIO + 1)
 
     # stage-1 currents, with n1 and n1d at 0 V and at the sample's own mirror voltage
-    mirror_volts = sum(point["v(xamp.n1d)"] for point in points) / len(points)
+    mirror_volts = sum(point["v(n1d)"] for point in points) / len(points)
     simulate(folder, "stage1", stage1_deck(mirror_volts))
     currents = []
     for index in range(2):

@@ -4,14 +4,17 @@
 .include ../build/netlist/lsa10_stage2.spice
 .include ../build/netlist/lsa10_output.spice
 .include ../build/netlist/lsa10_rnet.spice
+.include ../build/netlist/lsa10_trim.spice
+.include ../build/netlist/lsa10_cmsw.spice
 .include ../cells/spice/lsa10.spice
 .include ../cells/spice/lsa10_amp.spice
 .include ../benches/fixture.inc
+.include ../benches/modes.inc
 
 vsup vsupply 0 {vdd}
 iload 0 sensep dc {load}
 
-xdut sensep 0 vref ibias out vdd 0 lsa10
+xdut sensep 0 vref ibias out vdd 0 en tap21 tap10 cmb cmo cmbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10
 
 .control
 op

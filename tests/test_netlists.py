@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("lsa10_bias", "lsa10_amp", "lsa10_rnet")
+BLOCKS = ("lsa10_bias", "lsa10_amp", "lsa10_rnet", "lsa10_trim", "lsa10_cmsw")
+CONTROLS = {"en", "tap21", "tap10", "cmb", "cmo", "cmbp", *(f"trim{bit}" for bit in range(7))}
 GROUND = {"0", "gnd", "vss"}
 
 
@@ -67,7 +68,7 @@ def deck_connections(deck):
         blocks = [(cell, [network if net == driven else net for net in nets]) for cell, nets in blocks]
     ports = {net for _, nets in blocks for net in nets}
     external = {net: ("ground" if net in GROUND else net) for net in ports
-                if net in GROUND or net in {"sensep", "sensen", "vref", "ibias", "out", "vdd"}}
+                if net in GROUND or net in {"sensep", "sensen", "vref", "ibias", "out", "vdd"} | CONTROLS}
     return canonical(blocks, external)
 
 
@@ -76,7 +77,7 @@ def dut_nets(deck):
     return [net.lower() for net in line.split()[1:-1]]
 
 
-@pytest.mark.parametrize("deck", ["loop.sp", "mismatch.sp", "amp_loop.sp", "dc.sp"])
+@pytest.mark.parametrize("deck", ["loop.sp", "mismatch.sp", "amp_loop.sp", "dc.sp", "dc21.sp", "loop21.sp"])
 def test_deck_top_has_the_connections_of_lsa10(deck):
     assert deck_connections(deck) == lsa10_connections(dut_nets("ac.sp"))
 
@@ -95,21 +96,48 @@ def mim_farads(width_um, length_um):
     return 1.5e-15 * width_um * length_um + 40e-18 * 2 * (width_um + length_um)
 
 
-def test_miller_capacitors_follow_the_sizing_record():
-    record = tomllib.loads((ROOT / "sizing/nmcf_record.toml").read_text())
+def capacitors(path):
     sizes = {}
-    for line in spice_lines(ROOT / "cells/spice/lsa10_amp.spice"):
+    for line in spice_lines(path):
         words = line.split()
         if "cap_cmim" in words:
             values = dict(word.split("=") for word in words if "=" in word)
-            sizes[words[0].lower()] = mim_farads(float(values["w"]) * 1e6, float(values["l"]) * 1e6)
-    assert sizes["xcm1"] == pytest.approx(record["cm1_f"], rel=0.01)
-    assert sizes["xcm2"] == pytest.approx(record["cm2_f"], rel=0.01)
+            sizes[words[0].lower()] = (mim_farads(float(values["w"]) * 1e6, float(values["l"]) * 1e6), words[1:3])
+    return sizes
+
+
+def test_miller_capacitors_follow_the_sizing_records():
+    record = tomllib.loads((ROOT / "sizing/nmcf_record.toml").read_text())
+    split = tomllib.loads((ROOT / "sizing/nmcf_split.toml").read_text())
+    amplifier = capacitors(ROOT / "cells/spice/lsa10_amp.spice")
+    switched = capacitors(ROOT / "build/netlist/lsa10_cmsw.spice")
+    assert amplifier["xcm1a"][0] == pytest.approx(split["cm1a_f"], rel=0.01)
+    assert switched["xcm1b"][0] == pytest.approx(split["cm1b_f"], rel=0.01)
+    assert split["cm1a_f"] + split["cm1b_f"] == pytest.approx(record["cm1_f"], rel=1e-6)
+    assert amplifier["xcm2"][0] == pytest.approx(record["cm2_f"], rel=0.01)
 
 
 def test_miller_bottom_plates_on_out():
     # cap_cmim's second pin is its bottom plate
-    for line in spice_lines(ROOT / "cells/spice/lsa10_amp.spice"):
-        words = line.split()
-        if "cap_cmim" in words:
-            assert words[2].lower() == "out"
+    for path in (ROOT / "cells/spice/lsa10_amp.spice", ROOT / "build/netlist/lsa10_cmsw.spice"):
+        for name, (_, pins) in capacitors(path).items():
+            assert pins[1].lower() == "out", name
+
+
+def test_cm1b_never_meets_n1d():
+    # A capacitor from out to n1d is mirrored, inverted, into n1 and cancels Cm1a.
+    ports, blocks = subckt(ROOT / "cells/spice/lsa10.spice", "lsa10")
+    cmsw = [nets for cell, nets in blocks if cell == "lsa10_cmsw"]
+    assert len(cmsw) == 1
+    amplifier = next(nets for cell, nets in blocks if cell == "lsa10_amp")
+    n1, n1d = amplifier[7], amplifier[8]
+    assert cmsw[0][0] == n1
+    assert n1d not in cmsw[0]
+    cell_ports, _ = subckt(ROOT / "build/netlist/lsa10_cmsw.spice", "lsa10_cmsw")
+    assert "n1d" not in [port.lower() for port in cell_ports]
+
+
+def test_loop21_runs_the_precharge_state():
+    text = (ROOT / "benches/loop21.sp").read_text()
+    assert "alter vcmbp dc = $high" in text and "alter vcmo dc = 0" in text
+    assert "loop_precharge_" in (ROOT / "signoff/lsa10.toml").read_text()

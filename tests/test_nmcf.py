@@ -295,3 +295,56 @@ def test_check_needs_a_readable_record():
 
     result = run_cli(case("typical_op.txt"), "--check", case("no_such_record.toml"))
     assert result.returncode == 1
+
+
+# gain-21 split
+
+def test_split_takes_the_largest_cm1a_that_keeps_the_bandwidth():
+    params = nmcf.loop_params(nmcf.read_op(case("typical_op.txt")))
+    beta = 1 / 22
+    whole = nmcf.evaluate(dict(params, beta=beta), 3e-12, 1e-12)["bw_hz"]
+    target = whole * 1.6
+    result = nmcf.split(params, 3e-12, 1e-12, beta, target)
+
+    assert result["cm1a_f"] + result["cm1b_f"] == pytest.approx(3e-12)
+    assert result["bw_hz"] >= target
+    larger = nmcf.evaluate(dict(params, beta=beta), result["cm1a_f"] + nmcf.CM_STEP, 1e-12)
+    assert larger["bw_hz"] < target
+    # the loop at gain 10 is left as it was
+    assert params["beta"] == pytest.approx(1 / 11)
+
+
+def test_split_bandwidth_follows_beta():
+    # Half the feedback factor needs a smaller Cm1a for the same bandwidth.
+    params = nmcf.loop_params(nmcf.read_op(case("typical_op.txt")))
+    whole = nmcf.evaluate(dict(params, beta=1 / 11), 3e-12, 1e-12)["bw_hz"]
+    at_11 = nmcf.split(params, 4e-12, 1e-12, 1 / 11, whole * 0.999)
+    at_22 = nmcf.split(params, 4e-12, 1e-12, 1 / 22, whole * 0.999)
+    assert at_22["cm1a_f"] < at_11["cm1a_f"]
+    assert at_11["cm1a_f"] == pytest.approx(3e-12, abs=nmcf.CM_STEP * 1.01)
+
+
+def test_split_refuses_an_unreachable_bandwidth():
+    params = nmcf.loop_params(nmcf.read_op(case("typical_op.txt")))
+    with pytest.raises(nmcf.SizingRefused):
+        nmcf.split(params, 3e-12, 1e-12, 1 / 22, 1e9)
+
+
+def test_split_cli(tmp_path):
+    record = tmp_path / "record.toml"
+    record.write_text("cm1_f = 3e-12\ncm2_f = 1e-12\n")
+    target = tmp_path / "split.toml"
+    result = run_cli(case("typical_op.txt"), "--split", str(record), "--beta", "0.0454545",
+                     "--bw-target", "1e6", "-o", str(target))
+    assert result.returncode == 0, result.stderr
+    written = tomllib.loads(target.read_text())
+    assert written["cm1a_f"] + written["cm1b_f"] == pytest.approx(3e-12)
+    assert "cm1a_pf" in result.stdout
+
+    missing = run_cli(case("typical_op.txt"), "--split", str(record), "-o", str(target))
+    assert missing.returncode != 0
+
+    record.write_text("cm1_f = oops\n")
+    garbled = run_cli(case("typical_op.txt"), "--split", str(record), "--beta", "0.0454545",
+                      "--bw-target", "1e6", "-o", str(target))
+    assert garbled.returncode == 1

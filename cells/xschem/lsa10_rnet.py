@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Write lsa10_rnet.sch, the difference network of 22 identical rppd segments."""
+"""Write lsa10_rnet.sch, the tapped difference network of 44 identical rppd segments."""
 
 import sys
 from pathlib import Path
 
 WIDTH = "2e-6"
-LENGTH = "38e-6"
-SEGMENTS = 10
+LENGTH = "19e-6"
+SEGMENTS = 22
+PITCH = 100
+LEFT = 200
 
 HEADER = """v {xschem version=3.4.8RC file_version=1.2}
 G {}
@@ -15,37 +17,77 @@ V {}
 S {}
 E {}
 T {lsa10 difference network, written by lsa10_rnet.py: edit that script, not this file} 40 -960 0 0 0.3 0.3 {}
-T {Every segment is the same 2 um x 38 um rppd (about 5 kOhm), so R2/R1 = 10 holds
-whatever the sheet resistance, width delta, head resistance and temperature coefficients.
-2 um is the precision width of rppd. R1 is one segment, R2 is ten in series.} 40 -920 0 0 0.2 0.2 {}
+T {Every segment is the same 2 um x 19 um rppd (about 2.5 kOhm), so both gains are ratios of identical
+segments whatever the sheet resistance, width delta, head resistance and temperature coefficients.
+Inputs on pb and nb: R1 = 2 segments, R2 = 20, gain 10. On pa and na: R1 = 1, R2 = 21, gain 21.} 40 -920 0 0 0.2 0.2 {}
+T {Kelvin switches: they carry only the pair's gate current, so their resistance adds no gain error.
+10 um at the shortest length keeps it under 200 Ohm at every corner with vdd on the gate} 40 -120 0 0 0.2 0.2 {}
 """
 
 PORTS = [("ipin", "sensep"), ("ipin", "sensen"), ("ipin", "vref"), ("iopin", "out"),
-         ("opin", "inp"), ("opin", "inn"), ("iopin", "vss")]
+         ("opin", "inp"), ("opin", "inn"), ("iopin", "vss"), ("ipin", "tap21"), ("ipin", "tap10")]
+
+# string rows: input end, far end, tap names, amplifier input, y of the string
+STRINGS = (("P", "sensep", "vref", ("pa", "pb"), "inp", -600),
+           ("N", "sensen", "out", ("na", "nb"), "inn", -300))
+SWITCHES = (("21", "tap21", 1), ("10", "tap10", 2))
 
 
-def resistor(name, x, y, top, bottom, label):
-    return [
-        f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={WIDTH} l={LENGTH} model=rppd body=vss spiceprefix=X b=0 m=1}}",
-        f"C {{lab_pin.sym}} {x} {y - 30} 0 1 {{name={label}a lab={top}}}",
-        f"C {{lab_pin.sym}} {x} {y + 30} 0 1 {{name={label}b lab={bottom}}}",
-    ]
+def wire(x0, y0, x1, y1, net):
+    return f"N {x0} {y0} {x1} {y1} {{lab={net}}}"
+
+
+def label(name, x, y, net, right=True):
+    return f"C {{lab_pin.sym}} {x} {y} 0 {1 if right else 0} {{name={name} lab={net}}}"
+
+
+def string(side, start, end, taps, amplifier, y):
+    """One string of segments, left to right, rotated so that pin P faces right."""
+    nodes = [start, *taps] + [f"{side.lower()}{k}" for k in range(len(taps) + 1, SEGMENTS)] + [end]
+    lines = []
+    for k in range(SEGMENTS):
+        x = LEFT + PITCH * k
+        lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 1 0 {{name=R{side}{k} w={WIDTH} l={LENGTH} "
+                     "model=rppd body=vss spiceprefix=X b=0 m=1}")
+        lines.append(wire(x - 30 - (70 if k == 0 else 40), y, x - 30, y, nodes[k]))
+    last = LEFT + PITCH * (SEGMENTS - 1) + 30
+    lines.append(wire(last, y, last + 70, y, end))
+
+    # Kelvin switches below their taps, sources on the amplifier input
+    bus_y = y + 140
+    xs = []
+    for suffix, gate, node in SWITCHES:
+        tap_x = LEFT + PITCH * node - PITCH // 2
+        name = f"M{suffix}{side}"
+        lines.append(f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {tap_x - 20} {y + 80} 0 0 {{name={name} l=0.13u w=10u "
+                     "ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}")
+        lines.append(wire(tap_x, y + 50, tap_x, y, taps[node - 1]))
+        lines.append(f"C {{lab_wire.sym}} {tap_x} {y} 0 0 {{name=t{taps[node - 1]} lab={taps[node - 1]}}}")
+        lines.append(wire(tap_x, y + 110, tap_x, bus_y, amplifier))
+        lines.append(label(f"g{suffix}{side}", tap_x - 40, y + 80, gate, right=False))
+        lines.append(label(f"b{suffix}{side}", tap_x, y + 80, "vss"))
+        xs.append(tap_x)
+    lines.append(wire(min(xs), bus_y, max(xs) + 100, bus_y, amplifier))
+    return lines, (max(xs) + 100, bus_y), (last + 70, y)
 
 
 def schematic():
     lines = HEADER.splitlines()
-    for index, (kind, net) in enumerate(PORTS):
-        lines.append(f"C {{{kind}.sym}} 60 {-820 + 30 * index} 0 0 {{name=p{index + 1} lab={net}}}")
+    places = {}
+    for side, start, end, taps, amplifier, y in STRINGS:
+        body, places[amplifier], places[end] = string(side, start, end, taps, amplifier, y)
+        places[start] = (LEFT - 100, y)
+        lines += body
 
-    # R1 of each side
-    lines += resistor("R1B", 300, -600, "sensep", "inp", "l1")
-    lines += resistor("R1A", 300, -300, "sensen", "inn", "l2")
-
-    # R2 of each side, ten segments in series
-    for side, start, end, row in (("B", "inp", "vref", -600), ("A", "inn", "out", -300)):
-        nodes = [start] + [f"r2{side.lower()}{k}" for k in range(1, SEGMENTS)] + [end]
-        for k in range(SEGMENTS):
-            lines += resistor(f"R2{side}{k}", 420 + 100 * k, row, nodes[k], nodes[k + 1], f"l{side}{k}")
+    # ports on the wire ends of the strings and buses; the rest stand alone as labels
+    spare = -820
+    for index, (kind, net) in enumerate(PORTS, 1):
+        if net in places:
+            x, y = places[net]
+        else:
+            x, y = 60, spare
+            spare += 30
+        lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name=p{index} lab={net}}}")
     return "\n".join(lines) + "\n"
 
 
