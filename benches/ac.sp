@@ -2,11 +2,12 @@
 .include ../cells/spice/lsa10.spice
 .include ../cells/spice/lsa10_amp.spice
 .include fixture.inc
+.include modes.inc
 
 vsup vsupply 0 {vdd}
 iload 0 sensep dc 0 ac 1
 
-xdut sensep 0 vref ibias out vdd 0 lsa10
+xdut sensep 0 vref ibias out vdd 0 en tap21 tap10 cmb cmo cmbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10
 
 .control
 set wr_singlescale

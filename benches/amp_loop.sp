@@ -1,20 +1,26 @@
 * lsa10_amp loop gain in the front end's loop, at 0 mV and 60 mV
 .include ../cells/spice/lsa10_amp.spice
 
-* the blocks around the drawn amplifier stay schematic, so the deck brings their netlists
+* the blocks around the drawn amplifier stay schematic, so the deck brings their netlists;
+* the modes sit at gain 10, trim code 0
 .include ../build/netlist/lsa10_bias.spice
 .include ../build/netlist/lsa10_rnet.spice
+.include ../build/netlist/lsa10_trim.spice
+.include ../build/netlist/lsa10_cmsw.spice
 .include fixture.inc
+.include modes.inc
 
 vsup vsupply 0 {vdd}
 iload 0 sensep dc 0
 
 * the blocks of lsa10, with the probe between the amplifier output and the network
-xbias ibias vbp vbn vdd 0 lsa10_bias
-xamp inp inn outa vbp vbn vdd 0 lsa10_amp
+xbias ibias vbp vbn vdd 0 en lsa10_bias
+xamp inp inn outa vbp vbn vdd 0 n1 n1d en lsa10_amp
+xtrim n1 n1d vbn vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10_trim
+xcmsw n1 outa vbp cmb cmo cmbp vdd 0 lsa10_cmsw
 vprobe outa out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
-xrnet sensep 0 vref out inp inn 0 lsa10_rnet
+xrnet sensep 0 vref out inp inn 0 tap21 tap10 lsa10_rnet
 
 .control
 set wr_singlescale

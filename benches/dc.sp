@@ -1,15 +1,18 @@
 * lsa10 dc transfer: gain, offset and headroom margins
 .include ../cells/spice/lsa10_amp.spice
 .include fixture.inc
+.include modes.inc
 
 vsup vsupply 0 {vdd}
 iload 0 sensep dc 0
 
 * The top is built from the blocks, as in lsa10, because signoff renames a probe into the
 * extracted amplifier only where this deck instantiates it.
-xbias ibias vbp vbn vdd 0 lsa10_bias
-xamp inp inn out vbp vbn vdd 0 lsa10_amp
-xrnet sensep 0 vref out inp inn 0 lsa10_rnet
+xbias ibias vbp vbn vdd 0 en lsa10_bias
+xamp inp inn out vbp vbn vdd 0 n1 n1d en lsa10_amp
+xtrim n1 n1d vbn vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10_trim
+xcmsw n1 out vbp cmb cmo cmbp vdd 0 lsa10_cmsw
+xrnet sensep 0 vref out inp inn 0 tap21 tap10 lsa10_rnet
 
 .control
 set wr_singlescale
@@ -18,7 +21,7 @@ set wr_vecnames
 * margins at idle
 op
 let v_ps = v(xamp.xs1.ps)
-let v_n1 = v(xamp.n1)
+let v_n1 = v(n1)
 let v_s2 = v(xamp.xs2.s2)
 print v_ps v_n1 v_s2 > margins.txt
 

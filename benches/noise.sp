@@ -1,6 +1,7 @@
 * lsa10 input-referred noise at 100 kHz, resistor network included
 .include ../cells/spice/lsa10.spice
 .include ../cells/spice/lsa10_amp.spice
+.include modes.inc
 
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 0.1
@@ -16,7 +17,7 @@ rshunt sensep shunt_l 20m
 lshunt shunt_l shunt_v 1n
 vsig shunt_v 0 dc 0 ac 1
 
-xdut sensep 0 vref ibias out vdd 0 lsa10
+xdut sensep 0 vref ibias out vdd 0 en tap21 tap10 cmb cmo cmbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10
 
 .control
 noise v(out) vsig lin 1 100k 100k

@@ -309,8 +309,8 @@ that explains the difference. Two diode-connected devices at 50 µA with the kit
 40 seeds (a scratch run, not committed): the pair device (140/1.5 µm) gives a ΔVgs sigma of
 0.172 mV as one 20-finger instance and 0.252 mV as twenty single-finger instances, and the mirror
 device (86.4/4 µm) 0.218 mV and 0.302 mV. Split fingers spread more, not less, so the per-finger
-extraction does not explain why the extracted offset spread is the smaller one. The cause is still
-unknown.
+extraction did not explain why the extracted offset spread was the smaller one. The controlled run
+under "Offset spread, schematic against extracted" below settles it.
 
 Planted fault for the model
 ---------------------------

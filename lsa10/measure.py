@@ -320,7 +320,12 @@ def edge_gain(time, out, shunt, t_edge, before, after=1.5e-6):
 
 # dc
 
-def dc_figures(shunt, out, vref):
+def dc_figures(shunt, out, vref, fit=(FIT_LOW, FIT_HIGH)):
+    if len(fit) != 2:
+        raise MeasureError(f"dc: fit range needs two shunt voltages, got {len(fit)}")
+    low, high = fit
+    if not 0 <= low < high:
+        raise MeasureError(f"dc: fit range {low:g} V to {high:g} V")
     shunt = np.asarray(shunt, dtype=float)
     out = np.asarray(out, dtype=float)
     vref = float(vref)
@@ -330,10 +335,10 @@ def dc_figures(shunt, out, vref):
         raise MeasureError(f"dc: reference is {vref}")
 
     # The slack keeps sweep points such as 60.0000000001 mV inside the fit.
-    inside = (shunt >= FIT_LOW - 1e-9) & (shunt <= FIT_HIGH + 1e-9)
+    inside = (shunt >= low - 1e-9) & (shunt <= high + 1e-9)
     if np.count_nonzero(inside) < FIT_POINTS:
         raise MeasureError(f"dc: {np.count_nonzero(inside)} points between "
-                           f"{FIT_LOW * 1e3:g} and {FIT_HIGH * 1e3:g} mV, "
+                           f"{low * 1e3:g} and {high * 1e3:g} mV, "
                            f"need {FIT_POINTS}")
     x, y = shunt[inside], out[inside]
     dx = x - x.mean()
@@ -371,6 +376,67 @@ def mismatch_figures(offset_mv, loops):
     pm_deg = min(loop["pm_deg"] if loop["crossing"] else 0.0 for loop in loops)
     ok = abs(offset_mv) <= OFFSET_LIMIT_MV and pm_deg >= PM_LIMIT_DEG
     return dict(ok=int(ok), offset_mv=offset_mv, pm_deg=float(pm_deg))
+
+
+# switches
+
+def on_resistance(plus, minus, current):
+    """Largest resistance over a sweep from the drops across a switch at +current and -current."""
+    plus, minus = (np.asarray(drop, dtype=float) for drop in (plus, minus))
+    if plus.ndim != 1 or plus.shape != minus.shape or plus.size == 0:
+        raise MeasureError("switch: the two sweeps must be matching, non-empty vectors")
+    if not current > 0:
+        raise MeasureError(f"switch: test current must be positive, got {current}")
+    resistance = (plus - minus) / (2 * current)
+    if np.any(resistance <= 0):
+        raise MeasureError("switch: the drop does not follow the test current (swapped sweeps?)")
+    return float(np.max(resistance))
+
+
+# ready
+
+def ready_errors(time, out, ready, final=0.5e-6, events=()):
+    """|out - final| at each rising edge of ready, final being the mean of out over the last
+    stretch before ready falls again, the input moves (events) or the run ends."""
+    time, (out, ready) = _transient(time, out, ready)
+    if not final > 0:
+        raise MeasureError(f"ready: final window must be positive, got {final}")
+    level = 0.5 * (np.max(ready) + np.min(ready))
+    if np.max(ready) - np.min(ready) < 0.1:
+        raise MeasureError("ready: ready never switches")
+    high = ready > level
+    rises = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    falls = np.nonzero(high[:-1] & ~high[1:])[0] + 1
+    if rises.size == 0:
+        raise MeasureError("ready: no rising edge of ready")
+
+    errors = []
+    for rise in rises:
+        edge = float(np.interp(level, [ready[rise - 1], ready[rise]], [time[rise - 1], time[rise]]))
+        later = falls[falls > rise]
+        stop = float(time[later[0] - 1]) if later.size else float(time[-1])
+        stop = min([stop] + [event for event in events if event > edge])
+        if stop - edge < final:
+            raise MeasureError(f"ready: ready high for only {(stop - edge) * 1e6:.3g} us after "
+                               f"{edge * 1e6:.4g} us, shorter than the final window")
+        settled = _window_mean(time, out, stop - final, stop)
+        errors.append((edge, abs(float(np.interp(edge, time, out)) - settled)))
+    return errors
+
+
+def control_faults(time, controls):
+    """Stretches where the controls, read at half their swing, break the controller's invariants
+    while en is high: gain 10 with Cm1b out of the loop, two of Cm1b's switches on, or both taps
+    off. With en low the amplifier is off, and the reset edge that turns tap10 and cmb on in the
+    same clock reaches the gates a fraction of a nanosecond apart through their unequal loads; the
+    RTL testbench checks the invariants at every cycle, en low included."""
+    time, waves = _transient(time, *(controls[name] for name in CONTROLS))
+    level = 0.5 * max(np.max(wave) for wave in waves)
+    if level < 0.1:
+        raise MeasureError("controls: no control ever switches on")
+    en, tap21, tap10, cmb, cmo, cmbp = (wave > level for wave in waves)
+    bad = en & ((tap10 & ~tap21 & ~cmb) | (cmb.astype(int) + cmo + cmbp >= 2) | (~tap10 & ~tap21))
+    return int(bad[0]) + int(np.count_nonzero(~bad[:-1] & bad[1:]))
 
 
 # command line
@@ -413,6 +479,7 @@ def _run_ac(args):
     for name in args.files:
         waves = read_wrdata(_resolve(name, args.dir))
         lines.append(("bw_mhz", bandwidth(waves["frequency"], waves[args.column]) / 1e6))
+        lines.append(("gain_lf_vv", float(abs(waves[args.column][0]))))
     return lines
 
 
@@ -453,9 +520,9 @@ def _run_step(args):
     lines = []
     for _, _, settle, missed in _settle_each(args):
         if missed:
-            lines += [("settle_us", missed.window * 1e6), ("settled", 0)]
+            lines += [(args.figure, missed.window * 1e6), ("settled", 0)]
         else:
-            lines += [("settle_us", settle * 1e6), ("settled", 1)]
+            lines += [(args.figure, settle * 1e6), ("settled", 1)]
     return lines
 
 
@@ -484,7 +551,7 @@ def _run_dc(args):
     for name in args.files:
         waves = read_wrdata(_resolve(name, args.dir))
         figures = dc_figures(waves[args.shunt], waves[args.out],
-                             np.mean(waves[args.vref_column]))
+                             np.mean(waves[args.vref_column]), fit=args.fit)
         lines += [("gain_vv", figures["gain_vv"]), ("offset_mv", figures["offset_mv"])]
     return lines
 
@@ -518,6 +585,41 @@ def _run_mismatch(args):
             ("pm_deg", figures["pm_deg"])]
 
 
+CONTROLS = ("en", "tap21", "tap10", "cmb", "cmo", "cmbp")
+CB_SWITCHES = ("cmb", "cmo", "cmbp")
+KELVIN_SWITCHES = ("tap10", "tap21")
+
+
+def _run_switches(args):
+    lines = []
+    for name in CB_SWITCHES:
+        plus, minus = (read_wrdata(_resolve(f"sw_{name}_{sign}.txt", args.dir)) for sign in ("1", "-1"))
+        resistance = on_resistance(plus["plate"] - plus["node"], minus["plate"] - minus["node"], args.current)
+        lines += [(f"r_{name}_ohm", resistance), ("r_cb_ohm", resistance)]
+    for name in KELVIN_SWITCHES:
+        plus, minus = (read_wrdata(_resolve(f"kelvin_{name}_{sign}.txt", args.dir)) for sign in ("1", "-1"))
+        worst = max(on_resistance(plus[pin] - plus[tap], minus[pin] - minus[tap], args.kelvin_current)
+                    for pin, tap in (("inp", "tapp"), ("inn", "tapn")))
+        lines += [(f"r_{name}_ohm", worst), ("r_tap_ohm", worst)]
+    return lines
+
+
+def _run_ready(args):
+    lines = []
+    for name in args.files:
+        waves = read_wrdata(_resolve(name, args.dir))
+        for _, error in ready_errors(waves["time"], waves[args.out], waves[args.ready], args.final, args.events):
+            lines.append((args.figure, error * 1e3))
+    return lines
+
+
+def _run_cosim(args):
+    waves = read_wrdata(_resolve(args.file, args.dir))
+    errors = ready_errors(waves["time"], waves[args.out], waves["ready"], args.final, args.events)
+    failures = abs(len(errors) - args.expect) + control_faults(waves["time"], waves)
+    return [("ready_err_mv", error * 1e3) for _, error in errors] + [("failures", failures)]
+
+
 def _parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", help="folder for relative file names "
@@ -538,12 +640,15 @@ def _parser():
     # settling after each edge: a step that misses prints its window, an overload that misses fails
     for kind, run in (("step", _run_step), ("overload", _run_overload)):
         edges = kinds.add_parser(kind, parents=[common])
+        if kind == "step":
+            step = edges
         edges.add_argument("files", nargs="+")
         edges.add_argument("--column", default="out")
         edges.add_argument("--edges", type=_times, required=True)
         edges.add_argument("--stops", type=_times, required=True)
         edges.add_argument("--band", type=float, required=True)
         edges.set_defaults(run=run)
+    step.add_argument("--figure", default="settle_us", help="name of the printed settling time")
 
     sense = kinds.add_parser("sense", parents=[common])
     sense.add_argument("files", nargs="+")
@@ -559,12 +664,38 @@ def _parser():
     dc.add_argument("--shunt", default="shunt")
     dc.add_argument("--out", default="out")
     dc.add_argument("--vref-column", default="vref")
+    dc.add_argument("--fit", type=_times, default=[FIT_LOW, FIT_HIGH],
+                    help="shunt voltages that bound the fitted slope, LOW,HIGH in volts")
     dc.set_defaults(run=_run_dc)
 
     margin = kinds.add_parser("margins", parents=[common])
     margin.add_argument("files", nargs="+")
     margin.add_argument("--temp", type=float)
     margin.set_defaults(run=_run_margins)
+
+    switches = kinds.add_parser("switches", parents=[common])
+    switches.add_argument("--current", type=float, default=1e-6, help="test current of Cm1b's switches, A")
+    switches.add_argument("--kelvin-current", type=float, default=10e-6, help="test current of the taps, A")
+    switches.set_defaults(run=_run_switches)
+
+    ready = kinds.add_parser("ready", parents=[common])
+    ready.add_argument("files", nargs="+")
+    ready.add_argument("--out", default="out")
+    ready.add_argument("--ready", default="ready")
+    ready.add_argument("--final", type=float, default=0.5e-6, help="window of the final value, s")
+    ready.add_argument("--events", type=_times, default=[],
+                       help="times at which the bench moves the input, each ending a final window")
+    ready.add_argument("--figure", default="ready_err_mv")
+    ready.set_defaults(run=_run_ready)
+
+    cosim = kinds.add_parser("cosim", parents=[common])
+    cosim.add_argument("file")
+    cosim.add_argument("--out", default="vout")
+    cosim.add_argument("--final", type=float, default=0.5e-6, help="window of the final value, s")
+    cosim.add_argument("--events", type=_times, default=[],
+                       help="times at which the bench moves the input, each ending a final window")
+    cosim.add_argument("--expect", type=int, required=True, help="rising edges of ready that the run must hold")
+    cosim.set_defaults(run=_run_cosim)
 
     mismatch = kinds.add_parser("mismatch", parents=[common])
     mismatch.add_argument("files", nargs="+")

@@ -324,8 +324,9 @@ def test_cases_match_their_generator(tmp_path):
 def test_cli_ac_in_file_order(cases, capsys):
     code, figures, _ = cli(capsys, "ac", "ac_pole_2mhz.txt", "ac_pole_1mhz.txt")
     assert code == 0
-    assert [name for name, _ in figures] == ["bw_mhz", "bw_mhz"]
-    assert [value for _, value in figures] == pytest.approx([2, 1], rel=0.01)
+    assert [name for name, _ in figures] == ["bw_mhz", "gain_lf_vv"] * 2
+    assert [value for name, value in figures if name == "bw_mhz"] == pytest.approx([2, 1], rel=0.01)
+    assert [value for name, value in figures if name == "gain_lf_vv"] == pytest.approx([10, 10], rel=0.01)
 
 
 def test_cli_failure_prints_nothing(cases, capsys):
@@ -460,8 +461,8 @@ def test_module_end_to_end():
     result = run_module("ac", "ac_pole_1mhz.txt", "ac_pole_2mhz.txt")
     assert result.returncode == 0
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["bw_mhz", "bw_mhz"]
-    assert [float(line.split(" = ")[1]) for line in lines] == pytest.approx([1, 2], rel=0.01)
+    assert [line.split(" = ")[0] for line in lines] == ["bw_mhz", "gain_lf_vv"] * 2
+    assert [float(line.split(" = ")[1]) for line in lines[::2]] == pytest.approx([1, 2], rel=0.01)
 
 
 def test_module_missing_file_fails():
@@ -541,4 +542,224 @@ def test_cli_overload_garbled_line_fails(capsys, tmp_path):
     (tmp_path / name).write_text("\n".join(lines) + "\n")
     code, figures, _ = cli(capsys, "overload", name, "--dir", tmp_path, "--column", "vout",
                            "--edges", OVERLOAD_EDGES, "--stops", OVERLOAD_STOPS, "--band", "0.6e-3")
+    assert (code, figures) == (1, [])
+
+
+# dc fit range
+
+def test_dc_fit_range_at_gain_21():
+    shunt = np.arange(0, 35.1e-3, 0.5e-3)
+    out = np.clip(0.1 + 21 * (shunt - 1e-3), 0.08, 0.75)
+    figures = measure.dc_figures(shunt, out, 0.1, fit=(2.5e-3, 28.6e-3))
+    assert figures["gain_vv"] == pytest.approx(21, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(-1.0, abs=1e-6)
+
+    # the default range reaches into the clipped top and reads low
+    assert measure.dc_figures(shunt, out, 0.1)["gain_vv"] < 20.79
+
+
+@pytest.mark.parametrize("fit", [(28.6e-3, 2.5e-3), (-1e-3, 10e-3), (2.5e-3,)])
+def test_dc_bad_fit_range_raises(fit):
+    shunt = np.arange(0, 35.1e-3, 0.5e-3)
+    with pytest.raises(MeasureError):
+        measure.dc_figures(shunt, 0.1 + 21 * shunt, 0.1, fit=fit)
+
+
+# switches
+
+def test_on_resistance_known_answer():
+    level = np.linspace(0.2, 0.5, 13)
+    resistance = 100 + 2000 * (level - 0.2)
+    offset = 3e-4
+    plus, minus = offset + 1e-6 * resistance, offset - 1e-6 * resistance
+    assert measure.on_resistance(plus, minus, 1e-6) == pytest.approx(700, rel=1e-9)
+    # a factor of two in the test current is a factor of two in the answer
+    assert measure.on_resistance(plus, minus, 2e-6) == pytest.approx(350, rel=1e-9)
+
+
+def test_on_resistance_swapped_sweeps_raise():
+    drop = 1e-6 * np.full(5, 500.0)
+    with pytest.raises(MeasureError):
+        measure.on_resistance(-drop, drop, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.on_resistance(drop, -drop[:4], 1e-6)
+
+
+def write_switch_runs(folder, cb=(300.0, 900.0, 200.0), taps=((60.0, 80.0), (70.0, 50.0))):
+    level = np.linspace(0.2, 0.5, 7)
+    for name, ohms in zip(measure.CB_SWITCHES, cb):
+        for sign in (1, -1):
+            header, lines = make_table(["v-sweep", "node", "plate"],
+                                       [level, level, level + sign * 1e-6 * ohms * (1 + level)])
+            (folder / f"sw_{name}_{sign}.txt").write_text(header + lines)
+    shunt = np.linspace(0, 0.07, 8)
+    for name, (p_ohms, n_ohms) in zip(measure.KELVIN_SWITCHES, taps):
+        for sign in (1, -1):
+            inp = 0.01 + shunt
+            inn = 0.01 + shunt
+            header, lines = make_table(["v-sweep", "inp", "tapp", "inn", "tapn"],
+                                       [shunt, inp, inp - sign * 1e-5 * p_ohms, inn, inn - sign * 1e-5 * n_ohms])
+            (folder / f"kelvin_{name}_{sign}.txt").write_text(header + lines)
+
+
+def make_table(names, columns):
+    header = "".join(f" {name:<15}" for name in names) + "\n"
+    rows = "".join("".join(f" {value: .8e}" for value in row) + "\n" for row in np.column_stack(columns))
+    return header, rows
+
+
+def test_cli_switches(capsys, tmp_path):
+    write_switch_runs(tmp_path)
+    code, figures, _ = cli(capsys, "switches", "--dir", tmp_path)
+    assert code == 0
+    values = dict(figures)
+    assert values["r_cmb_ohm"] == pytest.approx(300 * 1.5, rel=1e-6)
+    assert values["r_cmo_ohm"] == pytest.approx(900 * 1.5, rel=1e-6)
+    assert values["r_cmbp_ohm"] == pytest.approx(200 * 1.5, rel=1e-6)
+    # the worst side of each pair of taps, in both orders
+    assert values["r_tap10_ohm"] == pytest.approx(80, rel=1e-6)
+    assert values["r_tap21_ohm"] == pytest.approx(70, rel=1e-6)
+    assert [value for name, value in figures if name == "r_cb_ohm"] == pytest.approx([450, 1350, 300])
+    assert [value for name, value in figures if name == "r_tap_ohm"] == pytest.approx([80, 70])
+
+
+def test_cli_switches_missing_run_fails(capsys, tmp_path):
+    write_switch_runs(tmp_path)
+    (tmp_path / "sw_cmo_-1.txt").unlink()
+    code, figures, err = cli(capsys, "switches", "--dir", tmp_path)
+    assert (code, figures) == (1, [])
+    assert "sw_cmo_-1.txt" in err
+
+
+# ready
+
+READY_TIME = np.linspace(0, 20e-6, 20001)
+
+
+def ready_run(errors):
+    """An output that steps at 2, 8 and 14 us and is still errors[k] off its final value when
+    ready rises 2 us later, decaying with 0.2 us after that."""
+    t = READY_TIME
+    out = np.full(t.shape, 0.3)
+    ready = np.zeros(t.shape)
+    for k, (start, level) in enumerate(zip((2e-6, 8e-6, 14e-6), (0.5, 0.3, 0.7))):
+        edge = start + 2e-6
+        after = t >= start
+        rest = np.exp(-np.maximum(t[after] - edge, 0) / 0.2e-6)
+        out[after] = level + errors[k] * rest
+        ready[(t >= edge) & (t < start + 5.5e-6)] = 1.2
+    return out, ready
+
+
+@pytest.mark.parametrize("errors", [(1e-3, -0.2e-3, 0.4e-3), (0.4e-3, 1e-3, -0.2e-3)])
+def test_ready_errors_in_edge_order(errors):
+    out, ready = ready_run(errors)
+    found = measure.ready_errors(READY_TIME, out, ready)
+    assert [edge for edge, _ in found] == pytest.approx([4e-6, 10e-6, 16e-6], abs=2e-9)
+    assert [error for _, error in found] == pytest.approx([abs(e) for e in errors], rel=0.01)
+
+
+def test_ready_never_rising_raises():
+    out, _ = ready_run((0, 0, 0))
+    with pytest.raises(MeasureError):
+        measure.ready_errors(READY_TIME, out, np.zeros(READY_TIME.shape))
+
+
+def test_cli_ready_figure_name_and_garbled_file(capsys, tmp_path):
+    out, ready = ready_run((1e-3, 0, 0))
+    header, rows = make_table(["time", "vout", "ready"], [READY_TIME, out, ready])
+    (tmp_path / "mode.txt").write_text(header + rows)
+    code, figures, _ = cli(capsys, "ready", "mode.txt", "--dir", tmp_path, "--out", "vout", "--figure", "mode_err_mv")
+    assert code == 0
+    assert [name for name, _ in figures] == ["mode_err_mv"] * 3
+    assert figures[0][1] == pytest.approx(1.0, rel=0.01)
+
+    (tmp_path / "mode.txt").write_text(header + rows.replace("e-", "x-", 1))
+    code, figures, _ = cli(capsys, "ready", "mode.txt", "--dir", tmp_path, "--out", "vout")
+    assert (code, figures) == (1, [])
+
+
+def test_cli_step_figure_name(cases, capsys):
+    code, figures, _ = cli(capsys, "step", "step_fast_slow.txt", "--edges", "0.5e-6,3.5e-6",
+                           "--stops", "3.5e-6,6.5e-6", "--band", "0.6e-3", "--figure", "wake_us")
+    assert code == 0
+    assert [name for name, _ in figures] == ["wake_us", "settled", "wake_us", "settled"]
+
+
+def test_ready_final_window_ends_at_an_input_event():
+    # The input moves at 6 us while ready is still high: the final value is the one before it.
+    out, ready = ready_run((1e-3, 0, 0))
+    t = READY_TIME
+    moved = out.copy()
+    moved[(t > 6.01e-6) & (t < 8e-6)] += 0.2
+    assert measure.ready_errors(t, moved, ready)[0][1] > 0.05
+    found = measure.ready_errors(t, moved, ready, events=[6e-6])
+    assert found[0][1] == pytest.approx(1e-3, rel=0.01)
+
+
+# controls
+
+def control_run(overlap=0.0):
+    """Wake-up at 1 us, then gain 10 to 21 from 3 us, one step each 50 ns."""
+    t = np.linspace(0, 5e-6, 5001)
+    high = 1.2
+    en = np.where(t >= 1e-6, high, 0.0)
+    tap21 = np.where(t >= 3e-6, high, 0.0)
+    tap10 = np.where(t < 3.05e-6, high, 0.0)
+    cmb = np.where(t < 3.1e-6 + overlap, high, 0.0)
+    cmo = np.where(t >= 3.15e-6 - overlap, high, 0.0)
+    cmbp = np.zeros(t.shape)
+    return t, dict(en=en, tap21=tap21, tap10=tap10, cmb=cmb, cmo=cmo, cmbp=cmbp)
+
+
+def test_control_faults_clean_sequence():
+    t, controls = control_run()
+    assert measure.control_faults(t, controls) == 0
+
+
+def test_control_faults_overlap_and_gain_10_without_cmb():
+    t, controls = control_run(overlap=0.1e-6)
+    assert measure.control_faults(t, controls) == 1
+    # tap10 back and tap21 off while cmb is open: gain 10 with Cm1b out of the loop
+    t, controls = control_run()
+    controls["tap10"] = np.full(t.shape, 1.2)
+    controls["tap21"] = np.where((t >= 3e-6) & (t < 3.12e-6), 1.2, 0.0)
+    assert measure.control_faults(t, controls) == 1
+
+
+def test_control_faults_both_taps_off():
+    t, controls = control_run()
+    controls["tap21"] = np.where(t >= 3.2e-6, 1.2, 0.0)
+    assert measure.control_faults(t, controls) == 1
+
+
+def test_control_faults_counted_only_while_en_is_high():
+    # tap10 a few ns ahead of cmb at reset, before en: the amplifier is off
+    t, controls = control_run()
+    controls["cmb"] = np.where((t >= 0.2e-6) & (t < 3.1e-6), 1.2, 0.0)
+    controls["tap10"] = np.where((t >= 0.1e-6) & (t < 3.05e-6), 1.2, 0.0)
+    assert measure.control_faults(t, controls) == 0
+    # the same lead with en already high is a fault
+    controls["en"] = np.full(t.shape, 1.2)
+    controls["tap21"] = np.where((t < 0.1e-6) | (t >= 3e-6), 1.2, 0.0)
+    assert measure.control_faults(t, controls) == 1
+
+
+def test_cli_cosim_counts_missing_edges(capsys, tmp_path):
+    out, ready = ready_run((1e-3, 0, 0))
+    t = READY_TIME
+    on = np.full(t.shape, 1.2)
+    off = np.zeros(t.shape)
+    header, rows = make_table(["time", "vout", "ready", "en", "tap21", "tap10", "cmb", "cmo", "cmbp"],
+                              [t, out, ready, on, off, on, on, off, off])
+    (tmp_path / "cosim.txt").write_text(header + rows)
+    code, figures, _ = cli(capsys, "cosim", "cosim.txt", "--dir", tmp_path, "--expect", "3")
+    assert code == 0
+    assert figures[-1] == ("failures", 0)
+    assert [name for name, _ in figures[:-1]] == ["ready_err_mv"] * 3
+    code, figures, _ = cli(capsys, "cosim", "cosim.txt", "--dir", tmp_path, "--expect", "4")
+    assert figures[-1] == ("failures", 1)
+
+    (tmp_path / "cosim.txt").write_text(header + rows.splitlines(keepends=True)[0])
+    code, figures, _ = cli(capsys, "cosim", "cosim.txt", "--dir", tmp_path, "--expect", "3")
     assert (code, figures) == (1, [])

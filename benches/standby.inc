@@ -1,0 +1,14 @@
+* lsa10 mode controls in the controller's reset state, following the supply through 1 kOhm as a
+* cell's output would: en low, gain 10, trim code 0
+rtap21 tap21 0 1k
+rtap10 vdd tap10 1k
+rcmb vdd cmb 1k
+rcmo cmo 0 1k
+rcmbp cmbp 0 1k
+rtrim6 trim6 0 1k
+rtrim5 trim5 0 1k
+rtrim4 trim4 0 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k

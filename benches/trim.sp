@@ -1,0 +1,55 @@
+* lsa10 offset trim: input-referred offset at every signed code, both zeros included
+.include ../cells/spice/lsa10.spice
+.include ../cells/spice/lsa10_amp.spice
+.include fixture.inc
+
+vsup vsupply 0 {vdd}
+iload 0 sensep dc 0
+
+* Mode controls at gain 10 with en high. The trim bits follow a swept code voltage, so that one
+* dc sweep steps through every code from the solution of the one before; a fresh operating point
+* for each code took minutes, because the off units' stacks float.
+ven en 0 {vdd}
+vtap21 tap21 0 0
+vtap10 tap10 0 {vdd}
+vcmb cmb 0 {vdd}
+vcmo cmo 0 0
+vcmbp cmbp 0 0
+vcode code 0 0
+btrim6 trim6 0 v = {vdd}*(floor(v(code)/64 + 1e-6) - 2*floor(v(code)/128 + 1e-6))
+btrim5 trim5 0 v = {vdd}*(floor(v(code)/32 + 1e-6) - 2*floor(v(code)/64 + 1e-6))
+btrim4 trim4 0 v = {vdd}*(floor(v(code)/16 + 1e-6) - 2*floor(v(code)/32 + 1e-6))
+btrim3 trim3 0 v = {vdd}*(floor(v(code)/8 + 1e-6) - 2*floor(v(code)/16 + 1e-6))
+btrim2 trim2 0 v = {vdd}*(floor(v(code)/4 + 1e-6) - 2*floor(v(code)/8 + 1e-6))
+btrim1 trim1 0 v = {vdd}*(floor(v(code)/2 + 1e-6) - 2*floor(v(code)/4 + 1e-6))
+btrim0 trim0 0 v = {vdd}*(floor(v(code) + 1e-6) - 2*floor(v(code)/2 + 1e-6))
+
+xdut sensep 0 vref ibias out vdd 0 en tap21 tap10 cmb cmo cmbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10
+
+.control
+* The offset is a difference of two outputs of up to 0.7 V, read to a small part of a 50 uV step.
+* At reltol 1e-4 a few codes came out up to 5 uV off at the input.
+option reltol=1e-6
+
+* the raw code, sign in bit 6, at 5 mV and 60 mV (0.25 A and 3 A)
+dc vcode 0 127 1 iload 0.25 3 2.75
+let low_out = v(out)[0,127]
+let high_out = v(out)[128,255]
+let low_in = v(sensep)[0,127]
+let high_in = v(sensep)[128,255]
+let reference = v(vref)[0,127]
+let slope = (high_out - low_out)/(high_in - low_in)
+let offset = (low_out - slope*low_in - reference)/slope*1e3
+
+* offset from the line through both points, referred to the input
+echo "sign magnitude offset_mv" > trim.txt
+let code = 0
+while code < 128
+  let sign = floor(code/64)
+  let magnitude = code - 64*sign
+  let value = offset[code]
+  echo "$&sign $&magnitude $&value" >> trim.txt
+  let code = code + 1
+end
+.endc
+.end

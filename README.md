@@ -1,15 +1,19 @@
 # lsa10
 
-lsa10 is the low-side current-sense front end of the load-current monitor in a buck and LDO power-management chip on IHP SG13G2. It senses the voltage across a 20 mΩ shunt, amplifies it by 10 around a 0.1 V reference and drives the 5 pF sampling capacitor of the ADC, so the 0 to 60 mV shunt range becomes 0.1 V to 0.7 V at the output. It runs from 1.08 V to 1.32 V over -40 °C to 125 °C on sg13_lv MOS, rppd resistors and cap_cmim capacitors. The amplifier has three stages and is compensated by nested Miller capacitors with a feedforward transconductance stage (NMCF), so it reaches several MHz of closed-loop bandwidth with about 5 pF of compensation.
+lsa10 is the low-side current-sense front end of the load-current monitor in a buck and LDO power-management chip on IHP SG13G2. It senses the voltage across a 20 mΩ shunt, amplifies it by 10 around a 0.1 V reference and drives the 5 pF sampling capacitor of the ADC, so the 0 to 60 mV shunt range becomes 0.1 V to 0.7 V at the output. It runs from 1.08 V to 1.32 V over -40 °C to 125 °C on sg13_lv MOS, rppd resistors and cap_cmim capacitors. The amplifier has three stages and is compensated by nested Miller capacitors with a feedforward transconductance stage (NMCF), so it reaches several MHz of closed-loop bandwidth with about 5 pF of compensation. A second gain of 21 for light loads, an offset trim and a power-down are set by lsa10_ctrl, a small controller in SystemVerilog.
 
 ```
- sensep ── R1b ──┬── R2b ── vref (0.1 V)
-                 └──────────────── inp ─┐   lsa10_amp
-                                        ├── stage 1 ── n1 ──┬── stage 2 ── n2 ── MP ──┐
-                 ┌──────────────── inn ─┘   (PMOS pair)     └───────────────── MN ────┼── out ── 5 pF
- sensen ── R1a ──┴── R2a ─────────────────────────────────────────────────────────────┘
-                                             Cm1: n1 to out    Cm2: n2 to out
- ibias ── lsa10_bias ── vbp, vbn ──> stages 1 and 2
+ sensep ── u ── pa ── u ── pb ── 20 u ── vref (0.1 V)          lsa10_rnet: 44 identical rppd segments u
+               tap21 ┤        ├ tap10
+                     └── inp ─┐   lsa10_amp
+                              ├── stage 1 ── n1 ──┬── stage 2 ── n2 ── MP ──┐
+                     ┌── inn ─┘   (PMOS pair)     └───────────────── MN ────┼── out ── 5 pF
+               tap21 ┤        ├ tap10                                       │
+ sensen ── u ── na ── u ── nb ── 20 u ──────────────────────────────────────┘
+                          Cm1a: n1 to out   Cm2: n2 to out   Cm1b: cb to out (lsa10_cmsw)
+ lsa10_cmsw: cb to n1 (cmb), to out (cmo) or to a replica of n1 (cmbp)
+ lsa10_trim: sign-magnitude current DAC from n1 or n1d, on vbn
+ ibias ── lsa10_bias ── vbp, vbn ──> stages 1 and 2, trim DAC, replica
 ```
 
 | Port | Direction | Range | Description |
@@ -18,11 +22,47 @@ lsa10 is the low-side current-sense front end of the load-current monitor in a b
 | sensen | input | 0 V | Kelvin tap at the ground end of the shunt |
 | vref | input | 0.1 V | output reference, from a source of at most 10 Ω |
 | ibias | input | 10 µA into the pin | bias current from vdd |
-| out | output | 0.1 V to 0.8 V | vref + 10 (sensep - sensen), into the 5 pF ADC sampling capacitor |
+| out | output | 0.1 V to 0.8 V | vref + G (sensep - sensen), G = 10 or 21, into the 5 pF ADC sampling capacitor; 0 V with en low |
 | vdd | supply | 1.08 V to 1.32 V | |
 | vss | supply | 0 V | ground, shared with the shunt's ground end |
+| en | input | vdd logic | high: on; low: every bias cut, out held at vss |
+| tap21, tap10 | input | vdd logic | Kelvin taps of gain 21 and gain 10 |
+| cmb, cmo, cmbp | input | vdd logic | Cm1b's top plate to n1, to out, to the n1 replica |
+| trim6 ... trim0 | input | vdd logic | trim code, sign in trim6, magnitude in trim5 ... trim0 |
 
-The network gives out = vref + 10 (sensep - sensen), with R1 one rppd segment and R2 ten identical ones in series. Stage 1 is a PMOS pair with its n-wells on vdd and an NMOS mirror load. Stage 2 is a non-inverting NMOS pair with a PMOS mirror load, and its output n2 drives the output PMOS. The output NMOS is driven straight from n1, which makes it both the feedforward stage and the push-pull partner of the PMOS.
+The mode inputs come from lsa10_ctrl, never from a bench source in the product. Every testbench of the specification's rows drives them to the state after wake-up (en high, gain 10, trim code 0) through `benches/modes.inc`.
+
+The network gives out = vref + G (sensep - sensen). Each side is one string of 22 identical 2 µm x 19 µm segments. With the amplifier's inputs on pb and nb, R1 is two segments and R2 twenty, which is gain 10 with the same 5 kΩ and 50 kΩ as a single pair of resistors. On pa and na, R1 is one segment and R2 twenty-one, which is gain 21. The four NMOS switches are Kelvin taps: they carry only the pair's gate current, so their resistance adds no gain error. Stage 1 is a PMOS pair with its n-wells on vdd and an NMOS mirror load. Stage 2 is a non-inverting NMOS pair with a PMOS mirror load, and its output n2 drives the output PMOS. The output NMOS is driven straight from n1, which makes it both the feedforward stage and the push-pull partner of the PMOS.
+
+## Modes
+
+At gain 21 the feedback factor halves (1/22), so with the same Miller capacitor the loop crossover and the bandwidth halve too. Cm1 is therefore split: Cm1a (1.8 pF) stays in lsa10_amp, and Cm1b (1.8 pF, in lsa10_cmsw) joins it on n1 at gain 10 and leaves the loop at gain 21. Out of the loop, Cm1b is held with both plates on out by a transmission gate (cmo), so it carries no charge and cannot pull its top plate below ground when out falls. Before it rejoins, its top plate is charged to a replica of n1's voltage (cmbp), one finger of the stage-1 mirror as a diode on 2.8 µA from vbp. The top plate is never tied to n1d, whose current the mirror copies, inverted, into n1. `make sizing` chooses Cm1a as the largest capacitor that keeps the gain-21 bandwidth at ss_hot (`sizing/nmcf_split.toml`).
+
+The trim DAC sinks a binary-weighted current from n1 or from n1d by its sign bit, from NMOS units on vbn switched at their sources. With en low, vbp is pulled to vdd and the bench current to vss, which cuts every tail, the trim DAC and the replica, n2 is pulled to vdd so that the output PMOS is off, and out is held at vss.
+
+lsa10_ctrl sequences the modes on the power-management chip's clock (1 MHz to 20 MHz). It synchronises en_req, g21_req and trim_load with two flip-flops each and changes one analog control per clock, so the taps switch make-before-break and Cm1b's switches break-before-make. ready falls one clock before a control moves, and rises once every control has been steady for SETTLE_CYCLES, or for WAKE_CYCLES after en rises. A request that arrives during a sequence is served after it, in order of arrival, except a falling en_req, which drops en and ready on the next clock and then returns the other controls to their reset state. With en low, the clock is gated everywhere but the en_req synchroniser, which is 2 of the 43 flip-flops. Its counts are parameters; the defaults below are for 20 MHz.
+
+| Sequence | Steps, at least one clock each |
+|---|---|
+| reset (rst_n low) | en 0, tap10 1, tap21 0, cmb 1, cmo 0, cmbp 0, trim 0, ready 0 |
+| wake-up | en 1 with trim from trim_req, ready 1 after WAKE_CYCLES (100) |
+| gain 10 to 21 | ready 0, tap21 1, tap10 0, cmb 0, cmo 1, ready 1 after SETTLE_CYCLES (40) |
+| gain 21 to 10 | ready 0, cmo 0, cmbp 1 for PRECHARGE_CYCLES (8), cmbp 0, cmb 1, tap10 1, tap21 0, ready 1 after SETTLE_CYCLES |
+| trim load | ready 0, new code, ready 1 after SETTLE_CYCLES |
+| power-down (en_req low) | en 0 and ready 0, then cmo, cmbp and trim 0, then cmb 1, tap10 1, tap21 0 |
+
+| lsa10_ctrl port | Direction | Description |
+|---|---|---|
+| clk | input | chip clock, 1 MHz to 20 MHz |
+| rst_n | input | asynchronous reset, active low |
+| en_req | input | front end on |
+| g21_req | input | gain 21 while high, gain 10 while low |
+| trim_load | input | a rising edge loads trim_req |
+| trim_req[6:0] | input | trim code with the sign in bit 6, held steady for four clocks after trim_load or en_req rises |
+| en, tap21, tap10, cmb, cmo, cmbp, trim[6:0] | output | to the front end's ports of the same names |
+| ready | output | out is valid for the ADC |
+
+`rtl/lsa10_ctrl.sv` is checked by its self-checking Icarus testbench (`tests/rtl/lsa10_ctrl_tb.sv`: every sequence, 1000 seeded random requests with overlaps in both orders, the invariants and a reference model at every clock, and a reset test that fails on any unknown output) and synthesised by Yosys to the kit's standard cells (243 cells, 4098 µm², 43 flip-flops and one sg13g2_lgcp_1 clock gate, typical Liberty). `benches/cosim.sp` runs the same RTL inside ngspice through d_cosim against the transistor front end at every corner.
 
 ## Results
 
@@ -32,21 +72,39 @@ The table below is written by `make results` from the `spec/values.csv` files of
 | Row | Conditions | Limit | Schematic, worst | Extracted, worst | Extracted, typical | Met |
 |---|---|---|---|---|---|---|
 | gain | 5 mV to 60 mV slope, every corner | at least 9.9 and at most 10.1 V/V | 9.993 (ss_hot) | 9.993 (ss_hot) | 9.995 | yes |
-| bandwidth | 5 pF load, idle and 60 mV, every corner | at least 1.5 MHz | 2.367 (ss_hot) | 2.418 (ss_hot) | 3.822 / 4.756 | yes |
-| bandwidth (lsa10_crossings) | sf, 1.08 V, 125 °C, idle and 60 mV | at least 1.5 MHz | 2.513 (sf_hot) | 2.562 (sf_hot) | not run | yes |
-| phase_margin | idle and 60 mV, every corner | at least 50 deg | 58.73 (ff_cold) | 57.01 (ff_cold) | 63.8 / 60.14 | yes |
-| gain_margin | idle and 60 mV, every corner | at least 10 dB | 13.27 (ff_cold) | 12.3 (ff_cold) | 14.37 / 13.42 | yes |
-| amp_phase_margin (lsa10_amp) | drawn amplifier alone, idle and 60 mV, every corner | at least 50 deg | 58.73 (ff_cold) | 57.01 (ff_cold) | 63.8 / 60.14 | yes |
-| settling | 0.6 V step to 0.1 %, both edges, every corner | at most 1.5 us | 0.5229 (ff_hot) | 0.6047 (ss_hot) | 0.5053 / 0.4779 | yes |
-| offset_sigma | 40 mismatch samples, typical | at most 1.5 mV | 0.5316 (tt, sigma of 40 samples) | 0.3453 (tt, sigma of 40 samples) | 0.3453 | yes |
+| bandwidth | 5 pF load, idle and 60 mV, every corner | at least 1.5 MHz | 2.369 (ss_hot) | 2.419 (ss_hot) | 3.832 / 4.747 | yes |
+| bandwidth (lsa10_crossings) | sf, 1.08 V, 125 °C, idle and 60 mV | at least 1.5 MHz | 2.513 (sf_hot) | 2.559 (sf_hot) | not run | yes |
+| phase_margin | idle and 60 mV, every corner | at least 50 deg | 58.04 (ff_cold) | 56.12 (ff_cold) | 63.12 / 59.35 | yes |
+| gain_margin | idle and 60 mV, every corner | at least 10 dB | 13.09 (ff_cold) | 12.1 (ff_cold) | 14.21 / 13.24 | yes |
+| amp_phase_margin (lsa10_amp) | drawn amplifier alone, idle and 60 mV, every corner | at least 50 deg | 58.04 (ff_cold) | 56.12 (ff_cold) | 63.12 / 59.35 | yes |
+| settling | 0.6 V step to 0.1 %, both edges, every corner | at most 1.5 us | 0.5694 (ff_hot) | 0.6279 (ss_hot) | 0.5276 / 0.4852 | yes |
+| offset_sigma | 40 mismatch samples, typical | at most 1.5 mV | 0.3789 (tt, sigma of 40 samples) | 0.5047 (tt, sigma of 40 samples) | 0.5047 | yes |
 | mismatch_yield | 40 mismatch samples, ss at -40 °C and 125 °C | at least 0.975 | 1 (ss_cold, mean of 40 samples) | 1 (ss_cold, mean of 40 samples) | not run | yes |
-| power | typical, 1.2 V, 27 °C | at most 0.8 mW | 0.2391 (tt) | 0.2391 (tt) | 0.2391 | yes |
-| sense_typical | start-up, then the 3 A step, typical | at least 9.9 and at most 10.1 V/V | 9.994 (tt) | 9.994 (tt) | 9.994 | yes |
-| sense | start-up, then the 3 A step, every corner | at least 9.9 and at most 10.1 V/V | 9.989 (ss_hot) | 9.989 (ss_hot) | 9.994 | yes |
-| model_bandwidth | model against transistors, idle and 60 mV, every corner | at most 15 % | 1.75 (ff_cold) | 1.683 (ss_hot) | 0.3394 / 1.133 | yes |
-| model_predicted_bandwidth (targets) | the model's own bandwidth, idle and 60 mV, every corner | at least 2 MHz | 2.393 (ss_hot) | 2.459 (ss_hot) | 3.835 / 4.702 | yes |
-| psrr | 100 kHz, input-referred, every corner (stretch) | at least 45 dB | 64.98 (ss_hot) | 64.82 (ss_hot) | 69.49 | yes (stretch) |
-| noise | 100 kHz, network included, every corner (stretch) | at most 25 nV/rtHz | 24.44 (ss_hot) | 24.44 (ss_hot) | 19.86 | yes (stretch) |
+| power | typical, 1.2 V, 27 °C | at most 0.8 mW | 0.2429 (tt) | 0.2429 (tt) | 0.2429 | yes |
+| sense_typical | start-up, then the 3 A step, typical | at least 9.9 and at most 10.1 V/V | 9.994 (tt) | 9.994 (tt) | 9.995 / 9.994 | yes |
+| sense | start-up, then the 3 A step, every corner | at least 9.9 and at most 10.1 V/V | 9.989 (ss_hot) | 9.989 (ss_hot) | 9.995 / 9.994 | yes |
+| model_bandwidth | model against transistors, idle and 60 mV, every corner | at most 15 % | 2.093 (ff_hot) | 2.781 (ff_hot) | 0.3171 / 1.048 | yes |
+| model_predicted_bandwidth (targets) | the model's own bandwidth, idle and 60 mV, every corner | at least 2 MHz | 2.403 (ss_hot) | 2.466 (ss_hot) | 3.844 / 4.697 | yes |
+| psrr | 100 kHz, input-referred, every corner (stretch) | at least 45 dB | 65.33 (ss_hot) | 65.2 (ss_hot) | 70.37 | yes (stretch) |
+| noise | 100 kHz, network included, every corner (stretch) | at most 25 nV/rtHz | 24.58 (ss_hot) | 24.59 (ss_hot) | 19.95 | yes (stretch) |
+| gain21 (targets) | gain 21, 2.5 mV to 28.6 mV slope, every corner | at least 20.79 and at most 21.21 V/V | 20.97 (ss_hot) | 20.97 (ss_hot) | 20.98 | yes |
+| bandwidth21 (targets) | gain 21, idle and 28.6 mV, every corner | at least 1.5 MHz | 1.632 (ss_hot) | 1.638 (ss_hot) | 2.685 / 3.712 | yes |
+| phase_margin21 (targets) | gain 21 and pre-charge, idle and 28.6 mV, every corner | at least 50 deg | 56.98 (ff_cold) | 55.26 (ff_cold) | 66.32 / 58.24 / 66.05 / 57.83 | yes |
+| gain_margin21 (targets) | gain 21 and pre-charge, idle and 28.6 mV, every corner | at least 10 dB | 16.43 (ff_cold) | 15.54 (ff_cold) | 18.64 / 16.92 / 18.73 / 16.99 | yes |
+| settling21 (targets) | gain 21, 0.6 V step, both edges, every corner | at most 1.5 us | 0.7532 (ff_hot) | 0.7867 (ff_hot) | 0.653 / 0.6044 | yes |
+| trim_range (targets) | smaller of the two signs, input-referred, every corner | at least 2 mV | 2.957 (ff_cold) | not run | not run | schematic only |
+| trim_step (targets) | largest step of the signed code, every corner | at most 0.1 mV | 0.07404 (ss_hot) | not run | not run | schematic only |
+| trim_nonmono (targets) | steps against the code's direction, every corner | at most 0 | 0 (tt) | not run | not run | schematic only |
+| cb_switches (targets) | cmb, cmo and cmbp over n1's and out's range, every corner | at most 3000 Ohm | 1754 (ss_cold) | 1754 (ss_cold) | 148.4 / 104.1 / 121.3 | yes |
+| kelvin_switches (targets) | the four taps over their gain's shunt range, every corner | at most 200 Ohm | 108.5 (ss_hot) | 108.5 (ss_hot) | 69.65 / 65.42 | yes |
+| standby_typical (targets) | en low, the front end's own current, typical | at most 0.1 uA | 0.01231 (tt) | 0.01176 (tt) | 0.01176 | yes |
+| standby (targets) | en low, the front end's own current, every corner | at most 2 uA | 1.049 (ff_hot) | 1.047 (ff_hot) | 0.01176 | yes |
+| standby_out (targets) | en low, every corner | at most 1 mV | 0.2769 (ff_hot) | 0.2761 (ff_hot) | 0.0001429 | yes |
+| wake (targets) | en rising, idle and 60 mV, every corner | at most 5 us | 2.509 (ss_hot) | 2.558 (ss_hot) | 1.062 / 1.693 | yes |
+| mode_change (targets) | gain changes at 20 mV and from 50 mV, every corner | at most 0.6 mV | 0.07187 (ss_hot) | 0.08132 (ss_hot) | 9.42e-06 / 0.001459 / 7.555e-05 / 0.0005996 / 3.423e-05 | yes |
+| ready_error (targets) | lsa10_ctrl through d_cosim, each rising edge of ready, every corner | at most 0.6 mV | 0.2103 (ff_hot) | 0.2105 (ff_hot) | 0.02246 / 0.01492 / 0.004571 / 0.001567 | yes |
+| cosim_failures (targets) | lsa10_ctrl through d_cosim, every corner | at most 0 | 1 (tt) | 1 (tt) | 1 | no |
+| ctrl_failures (targets) | lsa10_ctrl's testbench in Icarus | at most 0 | 0 (tt) | 0 (tt) | 0 | yes |
 <!-- end of results -->
 
 The model rows are judged by the model bench (below). model_bandwidth compares the model's closed-loop bandwidth with the whole front end's ac run at the same corner, and model_predicted_bandwidth holds the model's own figure to the 2 MHz design target. The second row is the project's own, kept in `signoff/lsa10.toml`, and the planted bias fault is caught on it.
@@ -71,7 +129,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), follows the model and the
 
 ## Layout
 
-lsa10_amp is drawn by `layout/lsa10_amp.tcl`, a Magic script that places the kit's device generators and wires them with explicit paths (`make layout` writes `build/layout/lsa10_amp.gds`, 229 µm by 88 µm). Cm1 and Cm2 are stacked on the left with their bottom plates on out, and a channel of Metal4 verticals carries the shared nets to the rows on the right. From the bottom these hold the output PMOS with the interdigitated stage-2 mirror and the stage-1 tail, the stage-2 pair folded into three rows in common centroid across them, the stage-1 mirror folded into two rows in common centroid with the output NMOS beside it at the same length and the two halves of the stage-2 tail at the ends, and on top the input pair in common centroid with a dummy at each end. Every NMOS row has its own substrate tie strip and every PMOS row its own n-well and ties. `make rules` measures LU.b and the wide-metal spacing rules with our own script (`lsa10/layout_rules.py`), beside the kit's DRC that signoff runs.
+lsa10_amp is drawn by `layout/lsa10_amp.tcl`, a Magic script that places the kit's device generators and wires them with explicit paths (`make layout` writes `build/layout/lsa10_amp.gds`, 217 µm by 91 µm). Cm1a and Cm2 are stacked on the left with their bottom plates on out, and a channel of Metal4 verticals carries the shared nets to the rows on the right. From the bottom these hold the output PMOS with the interdigitated stage-2 mirror and the stage-1 tail, the stage-2 pair folded into three rows in common centroid across them, the stage-1 mirror folded into two rows in common centroid with the output NMOS beside it at the same length and the two halves of the stage-2 tail at the ends, and on top the input pair in common centroid with a dummy at each end. The power-down devices are kept out of the matched groups: MIP, the PMOS of the en inverter, and MU2, which pulls n2 to vdd while en is low, sit at the channel end of the output PMOS row, and MD, which holds out at vss, and MIN, the inverter's NMOS, at the free end of the lowest stage-2 pair row. en and the inverter's output enb have their own channel verticals, and n1, n1d and en are labelled ports for the trim DAC and Cm1b's switches. Every NMOS row has its own substrate tie strip and every PMOS row its own n-well and ties. `make rules` measures LU.b and the wide-metal spacing rules with our own script (`lsa10/layout_rules.py`), beside the kit's DRC that signoff runs. The network, the bias, the trim DAC and lsa10_cmsw are not drawn yet.
 
 ![lsa10_amp layout](doc/lsa10_amp_layout.png)
 
@@ -89,9 +147,9 @@ The tests:
 make test
 ```
 
-Other targets: `make layout` draws lsa10_amp into `build/layout/`, `make rules` measures our own layout rules on it, `make sizing` sizes the Miller capacitors on the typical operating point, `make crossings` reruns the crossing corners into `crossings/results.txt`, `make results` rewrites the table of results above from fresh runs (about three minutes on 8 cores), `make model-record`, `make spread` and `make noise-spectrum` rerun the model's records, and `make datasheet` rewrites the datasheet's tables and plots after `make results`.
+Other targets: `make layout` draws lsa10_amp into `build/layout/`, `make rules` measures our own layout rules on it, `make sizing` sizes the Miller capacitors on the typical operating point and splits Cm1 for gain 21, `make ctrl-sim` runs lsa10_ctrl's testbench, `make ctrl-synth` synthesises it and runs the testbench on the netlist, `make ctrl-cosim` compiles it for d_cosim, `make crossings` reruns the crossing corners into `crossings/results.txt`, `make results` rewrites the table of results above from fresh runs (about three minutes on 8 cores), `make model-record`, `make spread` and `make noise-spectrum` rerun the model's records, and `make datasheet` rewrites the datasheet's tables and plots after `make results`.
 
-`make test` builds the netlists and the layout first, because the rule-script tests read the drawn amplifier. CI (`.ci/run`) builds the netlists from the xschem sources and the layout from its script, runs `make test` and `make rules`, then `signoff run` on every configuration in `signoff/` (the front end, the drawn amplifier and the crossing case), and prints `signoff/pending`.
+`make test` builds the netlists and the layout first, because the rule-script tests read the drawn amplifier. CI (`.ci/run`) builds the netlists from the xschem sources, the layout from its script and lsa10_ctrl's netlist and d_cosim model from its RTL, runs `make test` and `make rules`, then `signoff run` on every configuration in `signoff/` (the front end, the drawn amplifier and the crossing case), and prints `signoff/pending`.
 
 ![sense testbench at typical](doc/sense_tt.png)
 
@@ -102,16 +160,20 @@ Other targets: `make layout` draws lsa10_amp into `build/layout/`, `make rules` 
 - xschem with the PDK's xschemrc, for the leaf netlists.
 - Magic with the PDK's magicrc, for the layout and its extraction, netgen for LVS, and KLayout for the kit's DRC. signoff drives all three.
 - The klayout Python module, for our own layout rules and the layout picture.
+- Icarus Verilog 13 (`iverilog -g2012`, `vvp`) for lsa10_ctrl's testbench and for its model in ngspice's d_cosim, and Yosys 0.69 with its built-in `read_slang` for its synthesis to the kit's standard cells. `.ci/run` fails when either is missing.
 - GNU make, Python 3.11 with numpy and pytest, and matplotlib for the plots.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/xschem/` | the five leaf cells; `lsa10_rnet.sch` is written by `lsa10_rnet.py` |
+| `cells/xschem/` | the seven leaf cells; `lsa10_rnet.sch` is written by `lsa10_rnet.py` |
 | `cells/spice/` | the hand-written levels `lsa10_amp` and `lsa10` |
 | `layout/` | the Magic script of lsa10_amp and the script of its picture |
-| `benches/` | the ngspice testbenches and their shared bench models (`fixture.inc`) |
+| `benches/` | the ngspice testbenches, their shared bench models (`fixture.inc`) and the mode states (`modes.inc`, `gain21.inc`, `standby.inc`) |
+| `rtl/` | lsa10_ctrl and its clock gate in SystemVerilog, its d_cosim wrapper and its make targets (`ctrl.mk`) |
+| `tests/rtl/` | lsa10_ctrl's self-checking Icarus testbench |
+| `lsa10/ctrl.py` | lsa10_ctrl's testbench runs and synthesis, as a command bench and for make |
 | `lsa10/measure.py` | the figures the testbenches print, from their waveforms |
 | `lsa10/nmcf.py` | the NMCF sizing of Cm1 and Cm2 |
 | `lsa10/layout_rules.py` | LU.b and wide-metal spacing, measured on the GDS |
@@ -123,7 +185,7 @@ Other targets: `make layout` draws lsa10_amp into `build/layout/`, `make rules` 
 | `model/` | the configuration of the model's records and the records themselves |
 | `datasheet/` | the configuration of the datasheet's extra testbench |
 | `tests/faults/` | the planted faults, as patches |
-| `sizing/` | the operating-point deck and the generated sizing record and checks (`make sizing`) |
+| `sizing/` | the operating-point deck and the generated sizing record, Cm1's split and checks (`make sizing`) |
 | `crossings/` | the crossing corners and their recorded runs (`make crossings`) |
-| `signoff/` | the three signoff configurations, the locked limits and the pending list |
+| `signoff/` | the three signoff configurations, the locked limits and the pending list; the mode rows are the project's own, in `signoff/lsa10.toml` |
 | `doc/` | design review, design notes and plots |
