@@ -29,7 +29,10 @@ xdut sensep 0 vref ibias out vdd 0 en tap21 tap10 cmb cmo cmbp trim6 trim5 trim4
 .control
 * The offset is a difference of two outputs of up to 0.7 V, read to a small part of a 50 uV step.
 * At reltol 1e-4 a few codes came out up to 5 uV off at the input.
-option reltol=1e-6
+* The off units' sources float on leakage, and each code change fell back to gmin stepping that
+* took up to half a minute; 1 Tohm from every node to ground (1 pA at 1 V, against an LSB of
+* nanoamperes) lets Newton start from the code before. It moved out by under 1 uV at tt, a tenth of that at the input.
+option reltol=1e-6 rshunt=1e12
 
 * the raw code, sign in bit 6, at 5 mV and 60 mV (0.25 A and 3 A)
 dc vcode 0 127 1 iload 0.25 3 2.75
