@@ -137,7 +137,7 @@ crossings/results.txt: $(CROSSING_INPUTS)
 # amplifier, and signoff sim --schematic of every bench on the schematic. A run whose rows fail
 # still writes its values, which the table then shows as misses.
 RESULT_BENCHES := dc ac loop step power psrr noise sense mismatch model \
-	dc21 ac21 loop21 step21 trim switches pdown wake mode cosim ctrl
+	dc21 ac21 loop21 step21 trim trim_ends switches pdown wake mode cosim ctrl
 RESULTS := build/results
 
 results: netlists layout ctrl-cosim

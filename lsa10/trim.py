@@ -1,4 +1,5 @@
-"""Offset trim figures from the trim testbench's table of offset against code."""
+"""Offset trim figures from a trim testbench's table of offset against code: every signed code
+(the trim bench), or only +0, +63 and -63 (the trim_ends bench, --ends)."""
 
 import argparse
 import math
@@ -23,6 +24,10 @@ def signed_codes():
     return negative + positive
 
 
+# the codes that the range needs: -63, +0 and +63
+ENDS = ((1, FULL_SCALE), (0, 0), (0, FULL_SCALE))
+
+
 def code_name(sign, magnitude):
     return f"{'-' if sign else '+'}{magnitude}"
 
@@ -37,7 +42,8 @@ def _integer(field, where, low, high):
     return value
 
 
-def read_table(path):
+def read_table(path, required=None):
+    """offset_mv by (sign, magnitude); every signed code must be there, or every code of required."""
     try:
         with open(path, encoding="utf-8") as handle:
             text = handle.read()
@@ -69,11 +75,26 @@ def read_table(path):
             raise MeasureError(f"{where}: code {code_name(sign, magnitude)} given twice")
         table[sign, magnitude] = offset
 
-    missing = [code_name(*code) for code in signed_codes() if code not in table]
+    if required is None:
+        required = signed_codes()
+    missing = [code_name(*code) for code in required if code not in table]
     if missing:
         raise MeasureError(f"{path}: {len(missing)} codes missing ({', '.join(missing[:8])}"
                            f"{', ...' if len(missing) > 8 else ''})")
     return table
+
+
+def end_figures(table):
+    """The range: the smaller of the trims at +63 and -63 from +0, each in its designed direction
+    (+63 raises the offset, -63 lowers it), so a swapped sign gives a negative range."""
+    zero = table[0, 0]
+    plus, minus = table[0, FULL_SCALE], table[1, FULL_SCALE]
+    return [
+        ("trim_range_mv", min(plus - zero, zero - minus)),
+        ("offset_code0_mv", zero),
+        ("offset_plus63_mv", plus),
+        ("offset_minus63_mv", minus),
+    ]
 
 
 def figures(table):
@@ -81,14 +102,11 @@ def figures(table):
     zero = table[0, 0]
     delta = [table[code] - zero for code in signed_codes()]
     steps = [after - before for before, after in zip(delta, delta[1:])]
-    return [
-        ("trim_range_mv", min(delta[-1], -delta[0])),
+    ends = end_figures(table)
+    return ends[:1] + [
         ("trim_step_mv", max(abs(step) for step in steps)),
         ("trim_nonmono", sum(step < -REVERSE_TOLERANCE_MV for step in steps)),
-        ("offset_code0_mv", zero),
-        ("offset_plus63_mv", table[0, FULL_SCALE]),
-        ("offset_minus63_mv", table[1, FULL_SCALE]),
-    ]
+    ] + ends[1:]
 
 
 def _format(value):
@@ -100,13 +118,18 @@ def _format(value):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lsa10.trim", description=__doc__)
     parser.add_argument("table", help="the bench's table, relative to $SIGNOFF_DIR if set")
+    parser.add_argument("--ends", action="store_true",
+                        help="the table holds +0, +63 and -63 only; print the range and those offsets")
     args = parser.parse_args(argv)
 
     path = args.table
     if not os.path.isabs(path):
         path = os.path.join(os.environ.get("SIGNOFF_DIR") or ".", path)
     try:
-        lines = figures(read_table(path))
+        if args.ends:
+            lines = end_figures(read_table(path, ENDS))
+        else:
+            lines = figures(read_table(path))
     except MeasureError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

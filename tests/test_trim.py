@@ -17,8 +17,8 @@ def cases(monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
 
 
-def run(capsys, name):
-    code = trim.main([name])
+def run(capsys, name, *options):
+    code = trim.main([name, *options])
     captured = capsys.readouterr()
     figures = {}
     for line in captured.out.splitlines():
@@ -28,8 +28,8 @@ def run(capsys, name):
     return code, figures, captured.err
 
 
-def figures_of(capsys, name):
-    code, figures, err = run(capsys, name)
+def figures_of(capsys, name, *options):
+    code, figures, err = run(capsys, name, *options)
     assert code == 0, err
     return figures
 
@@ -86,6 +86,44 @@ def test_carry_deficit_is_one_reverse_step(cases, capsys):
 ])
 def test_zeros_apart_against_the_direction(cases, capsys, name, count):
     assert figures_of(capsys, name)["trim_nonmono"] == count
+
+
+# the short range bench's table: +0, +63 and -63 only
+
+def test_ends_ideal(cases, capsys):
+    figures = figures_of(capsys, "ends_ideal.txt", "--ends")
+    assert figures == pytest.approx({"trim_range_mv": 3.15, "offset_code0_mv": 0.1,
+                                     "offset_plus63_mv": 3.25, "offset_minus63_mv": -3.05}, abs=1e-9)
+
+
+def test_ends_range_is_the_narrower_side_either_way(cases, capsys):
+    assert figures_of(capsys, "ends_wider_negative.txt", "--ends")["trim_range_mv"] == \
+        pytest.approx(3.15, abs=1e-9)
+    # +63 the wider side, read from a full table
+    assert figures_of(capsys, "wider_positive.txt", "--ends")["trim_range_mv"] == \
+        pytest.approx(3.15, abs=1e-9)
+
+
+def test_ends_swapped_sign_gives_negative_range(cases, capsys):
+    assert figures_of(capsys, "ends_sign_swapped.txt", "--ends")["trim_range_mv"] == \
+        pytest.approx(-3.15, abs=1e-9)
+
+
+def test_ends_read_from_a_full_table_agree(cases, capsys):
+    full = figures_of(capsys, "ideal.txt")
+    ends = figures_of(capsys, "ideal.txt", "--ends")
+    assert set(ends) == {"trim_range_mv", "offset_code0_mv", "offset_plus63_mv", "offset_minus63_mv"}
+    assert all(ends[name] == full[name] for name in ends)
+
+
+def test_ends_table_fails_without_all_three(cases, capsys):
+    code, figures, err = run(capsys, "ends_missing.txt", "--ends")
+    assert code != 0 and figures == {}
+    assert "-63" in err
+    # and the full figures need every code
+    code, figures, err = run(capsys, "ends_ideal.txt")
+    assert code != 0 and figures == {}
+    assert "codes missing" in err
 
 
 # inputs that must fail

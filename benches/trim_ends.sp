@@ -1,0 +1,56 @@
+* lsa10 offset trim range: input-referred offset at +0, +63 and -63, the short bench of the trim range
+.include ../cells/spice/lsa10.spice
+.include ../cells/spice/lsa10_amp.spice
+.include fixture.inc
+
+vsup vsupply 0 {vdd}
+iload 0 sensep dc 0
+
+* Mode controls at gain 10 with en high. The trim bits follow the code that a swept index picks:
+* index 0, 1 and 2 give code 0 (+0), 63 (+63) and 127 (-63), as in the trim bench.
+ven en 0 {vdd}
+vtap21 tap21 0 0
+vtap10 tap10 0 {vdd}
+vcmb cmb 0 {vdd}
+vcmo cmo 0 0
+vcmbp cmbp 0 0
+vindex index 0 0
+bcode code 0 v = 63*v(index) + floor(v(index)/2 + 1e-6)
+btrim6 trim6 0 v = {vdd}*(floor(v(code)/64 + 1e-6) - 2*floor(v(code)/128 + 1e-6))
+btrim5 trim5 0 v = {vdd}*(floor(v(code)/32 + 1e-6) - 2*floor(v(code)/64 + 1e-6))
+btrim4 trim4 0 v = {vdd}*(floor(v(code)/16 + 1e-6) - 2*floor(v(code)/32 + 1e-6))
+btrim3 trim3 0 v = {vdd}*(floor(v(code)/8 + 1e-6) - 2*floor(v(code)/16 + 1e-6))
+btrim2 trim2 0 v = {vdd}*(floor(v(code)/4 + 1e-6) - 2*floor(v(code)/8 + 1e-6))
+btrim1 trim1 0 v = {vdd}*(floor(v(code)/2 + 1e-6) - 2*floor(v(code)/4 + 1e-6))
+btrim0 trim0 0 v = {vdd}*(floor(v(code) + 1e-6) - 2*floor(v(code)/2 + 1e-6))
+
+xdut sensep 0 vref ibias out vdd 0 en tap21 tap10 cmb cmo cmbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10
+
+.control
+* As in the trim bench: the offset is a difference of two outputs of up to 0.7 V, and the shunt
+* lets each code start from the one before.
+option reltol=1e-6 rshunt=1e12
+
+* codes +0, +63 and -63 at 5 mV and 60 mV (0.25 A and 3 A)
+dc vindex 0 2 1 iload 0.25 3 2.75
+let low_out = v(out)[0,2]
+let high_out = v(out)[3,5]
+let low_in = v(sensep)[0,2]
+let high_in = v(sensep)[3,5]
+let reference = v(vref)[0,2]
+let slope = (high_out - low_out)/(high_in - low_in)
+let offset = (low_out - slope*low_in - reference)/slope*1e3
+let codes = v(code)[0,2]
+
+* offset from the line through both points, referred to the input
+echo "sign magnitude offset_mv" > trim_ends.txt
+let point = 0
+while point < 3
+  let sign = floor(codes[point]/64 + 1e-6)
+  let magnitude = floor(codes[point] + 1e-6) - 64*sign
+  let value = offset[point]
+  echo "$&sign $&magnitude $&value" >> trim_ends.txt
+  let point = point + 1
+end
+.endc
+.end
