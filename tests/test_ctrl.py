@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 
@@ -14,6 +15,12 @@ FAULT = os.path.join(ctrl.ROOT, "tests", "faults", "ctrl_tap10_before_cmb.patch"
 def case(name):
     with open(os.path.join(CASES, name)) as handle:
         return handle.read()
+
+
+def default_counts(path):
+    """The default of each *_CYCLES parameter in a SystemVerilog file."""
+    with open(os.path.join(ctrl.ROOT, path)) as handle:
+        return {name: int(value) for name, value in re.findall(r"parameter int (\w+_CYCLES) = (\d+)", handle.read())}
 
 
 def project_copy(tmp_path):
@@ -43,6 +50,29 @@ def test_log_without_one_clean_count_is_an_error(name):
 def test_crash_after_the_count_is_an_error(returncode):
     with pytest.raises(CtrlError, match="vvp exited"):
         ctrl.judge_run(returncode, case("run_pass.log"))
+
+
+# counts
+
+def test_testbench_and_wrapper_defaults_are_the_controllers():
+    # the gate-level run and the cosim wrapper both rely on the controller's defaults
+    counts = default_counts("rtl/lsa10_ctrl.sv")
+    testbench = default_counts(ctrl.TESTBENCH)
+    assert {name: testbench.get(name) for name in counts} == counts
+    assert default_counts("rtl/lsa10_ctrl_cosim.sv") == counts
+    assert set(ctrl.SMALL_COUNTS) == set(counts)
+
+
+def test_runs_take_wake_and_trim_counts_in_both_orders():
+    counts = default_counts("rtl/lsa10_ctrl.sv")
+    assert counts["TRIM_SETTLE_CYCLES"] > counts["WAKE_CYCLES"]
+    assert ctrl.SMALL_COUNTS["WAKE_CYCLES"] > ctrl.SMALL_COUNTS["TRIM_SETTLE_CYCLES"]
+
+
+@pytest.mark.parametrize("name", ["SETTLE_CYCLES", "PRECHARGE_CYCLES", "TRIM_SETTLE_CYCLES"])
+def test_count_below_one_is_refused(tmp_path, name):
+    with pytest.raises(CtrlError, match="iverilog failed"):
+        ctrl.compile_testbench(str(tmp_path), ctrl.ROOT, "zero", dict(ctrl.SMALL_COUNTS, **{name: 0}))
 
 
 # tools and runs that cannot finish
@@ -148,11 +178,24 @@ def test_synthesis(tmp_path):
     assert os.path.getsize(tmp_path / "synth" / "lsa10_ctrl.synth.v") > 0
 
 
-def test_cosim_wrapper_takes_other_counts(tmp_path):
+def compile_cosim(tmp_path, counts):
     image = tmp_path / "cosim.vvp"
     sources = [os.path.join(ctrl.ROOT, path) for path in ("rtl/lsa10_ctrl_cosim.sv",) + ctrl.SOURCES]
-    counts = ["-P", "lsa10_ctrl_cosim.WAKE_CYCLES=20", "-P", "lsa10_ctrl_cosim.SETTLE_CYCLES=5"]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "lsa10_ctrl_cosim"] + counts + sources,
+    options = [word for name, value in counts.items() for word in ("-P", f"lsa10_ctrl_cosim.{name}={value}")]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "lsa10_ctrl_cosim"] + options + sources,
                           capture_output=True, text=True)
+    return done, image
+
+
+def test_cosim_wrapper_takes_other_counts(tmp_path):
+    done, image = compile_cosim(tmp_path, {"WAKE_CYCLES": 20, "SETTLE_CYCLES": 5, "TRIM_SETTLE_CYCLES": 50})
     assert done.returncode == 0, done.stderr
     assert image.stat().st_size > 0
+
+
+# the controller's own check refuses the count, so the wrapper passed it on
+@pytest.mark.parametrize("name", ["SETTLE_CYCLES", "PRECHARGE_CYCLES", "TRIM_SETTLE_CYCLES"])
+def test_cosim_wrapper_passes_each_count_on(tmp_path, name):
+    done, _ = compile_cosim(tmp_path, {name: 0})
+    assert done.returncode != 0
+    assert "must be at least 1" in done.stdout + done.stderr

@@ -6,6 +6,7 @@ module lsa10_ctrl_tb;
     parameter int WAKE_CYCLES = 100;
     parameter int SETTLE_CYCLES = 40;
     parameter int PRECHARGE_CYCLES = 8;
+    parameter int TRIM_SETTLE_CYCLES = 600;
     parameter int RANDOM_REQUESTS = 1000;
     parameter int MAX_CYCLES = 1000000;
 
@@ -13,6 +14,12 @@ module lsa10_ctrl_tb;
     localparam real PERIOD = 50.0;
     localparam int REFILL_CYCLES = 2;
     localparam int REPORTED_FAILURES = 20;
+
+    // wake-up at a nonzero trim code
+    localparam int WAKE_TRIM_CYCLES = WAKE_CYCLES > TRIM_SETTLE_CYCLES ? WAKE_CYCLES : TRIM_SETTLE_CYCLES;
+
+    // that wake-up, then a waiting trim load and a waiting gain change
+    localparam int LONGEST = WAKE_TRIM_CYCLES + TRIM_SETTLE_CYCLES + 2 * SETTLE_CYCLES + PRECHARGE_CYCLES;
 
     // output vector {en, tap21, tap10, cmb, cmo, cmbp, trim, ready}
     localparam int EN = 13;
@@ -40,7 +47,8 @@ module lsa10_ctrl_tb;
     `define LSA10_CTRL_COUNTS #( \
         .WAKE_CYCLES(WAKE_CYCLES), \
         .SETTLE_CYCLES(SETTLE_CYCLES), \
-        .PRECHARGE_CYCLES(PRECHARGE_CYCLES) \
+        .PRECHARGE_CYCLES(PRECHARGE_CYCLES), \
+        .TRIM_SETTLE_CYCLES(TRIM_SETTLE_CYCLES) \
     )
 `endif
 
@@ -105,7 +113,7 @@ module lsa10_ctrl_tb;
     logic [6:0] token_code;
 
     // sequences and overlaps reached
-    int served_wake, served_up, served_down, served_trim, served_shutdown;
+    int served_wake, served_wake_zero, served_up, served_down, served_trim, served_shutdown;
     int trim_before_gain, gain_before_trim, arrived_during_sequence, shutdown_during_sequence;
 
     task automatic add_step(input logic [13:0] mask, input logic [13:0] value, input int hold,
@@ -146,10 +154,13 @@ module lsa10_ctrl_tb;
         return from_token;
     endfunction
 
+    // code[6] is the sign, so +0 and -0 leave the trim DAC as it was
     task automatic plan_wake(input logic [6:0] code);
-        add_step((14'(1) << EN) | TRIM_MASK, (14'(1) << EN) | {6'b0, code, 1'b0}, WAKE_CYCLES);
+        add_step((14'(1) << EN) | TRIM_MASK, (14'(1) << EN) | {6'b0, code, 1'b0},
+                 code[5:0] == '0 ? WAKE_CYCLES : WAKE_TRIM_CYCLES);
         add_bit(READY, 1'b1, 1);
         served_wake++;
+        if (code[5:0] == '0) served_wake_zero++;
     endtask
 
     task automatic plan_up();
@@ -176,7 +187,7 @@ module lsa10_ctrl_tb;
 
     task automatic plan_trim();
         add_bit(READY, 1'b0, 1);
-        add_step(TRIM_MASK, '0, SETTLE_CYCLES, 1'b1);
+        add_step(TRIM_MASK, '0, TRIM_SETTLE_CYCLES, 1'b1);
         add_bit(READY, 1'b1, 1);
         served_trim++;
     endtask
@@ -282,6 +293,9 @@ module lsa10_ctrl_tb;
     logic [13:0] previous;
     int steady = 0;
     int en_high = 0;
+    int trim_age = 0;
+    int rise_steady = 0;
+    bit trim_settling = 1'b0;
     bit first_ready = 1'b0;
     bit reset_seen = 1'b1;
     int gated_edges = 0;
@@ -325,12 +339,27 @@ module lsa10_ctrl_tb;
             end else if (en) begin
                 en_high++;
             end
+            // The trim DAC settles only while en is high, and a sign change at zero moves no unit.
+            // At a wake-up the code comes from zero, so a nonzero code starts the count here.
+            if (!en) begin
+                trim_settling = 1'b0;
+            end else if ($isunknown(previous)
+                         || trim !== previous[7:1] && (trim[5:0] != '0 || previous[6:1] != '0)) begin
+                trim_settling = 1'b1;
+                trim_age = 0;
+            end else begin
+                trim_age++;
+            end
+
             // after a wake-up, ready needs only the wake-up count, even where the settle count is longer
             if (ready) begin
                 required = first_ready ? WAKE_CYCLES : SETTLE_CYCLES;
                 if (steady < required)
                     fail($sformatf("ready after %0d steady clocks, %0d needed", steady, required));
                 if (en_high < WAKE_CYCLES) fail($sformatf("ready %0d clocks after en", en_high));
+                if (trim_settling && trim_age < TRIM_SETTLE_CYCLES)
+                    fail($sformatf("ready %0d clocks after a trim change, %0d needed", trim_age, TRIM_SETTLE_CYCLES));
+                if ($isunknown(previous) || !previous[READY]) rise_steady = steady;
             end else if (!$isunknown(previous) && previous[READY]) begin
                 first_ready = 1'b0;
             end
@@ -346,13 +375,14 @@ module lsa10_ctrl_tb;
     endtask
 
     task automatic finish_run();
-        if (served_wake == 0 || served_up == 0 || served_down == 0 || served_trim == 0 || served_shutdown == 0)
+        if (served_wake_zero == 0 || served_wake == served_wake_zero || served_up == 0 || served_down == 0
+            || served_trim == 0 || served_shutdown == 0)
             fail("a sequence was never run");
         if (trim_before_gain == 0 || gain_before_trim == 0 || arrived_during_sequence == 0
             || shutdown_during_sequence == 0)
             fail("requests never overlapped in both orders");
-        $display("served: %0d wake-ups, %0d gain 10 to 21, %0d gain 21 to 10, %0d trim loads, %0d power-downs",
-                 served_wake, served_up, served_down, served_trim, served_shutdown);
+        $display("served: %0d wake-ups (%0d at zero), %0d gain 10 to 21, %0d gain 21 to 10, %0d trim loads, %0d power-downs",
+                 served_wake, served_wake_zero, served_up, served_down, served_trim, served_shutdown);
         $display("overlaps: %0d trim before gain, %0d gain before trim, %0d during a sequence, %0d power-downs in a sequence",
                  trim_before_gain, gain_before_trim, arrived_during_sequence, shutdown_during_sequence);
         $display("failures = %0d", failures);
@@ -376,7 +406,7 @@ module lsa10_ctrl_tb;
     // ready high for three clocks in a row: the last sequence ended and nothing waits
     task automatic wait_quiet(input string what);
         int limit, high;
-        limit = 4 * (WAKE_CYCLES + 2 * SETTLE_CYCLES + PRECHARGE_CYCLES + 20);
+        limit = 4 * (LONGEST + 20);
         high = 0;
         while (high < 3 && limit > 0) begin
             @(negedge clk);
@@ -410,10 +440,16 @@ module lsa10_ctrl_tb;
         if (outputs !== want) fail($sformatf("%s: outputs %b, %b expected", what, outputs, want));
     endtask
 
+    // steady clocks at the last rise of ready
+    task automatic expect_settle(input int want, input string what);
+        if (rise_steady != want)
+            fail($sformatf("%s: ready after %0d steady clocks, %0d expected", what, rise_steady, want));
+    endtask
+
     // wait until the controller reaches the given step of a sequence
     task automatic wait_for(input logic [13:0] mask, input logic [13:0] value, input string what);
         int limit;
-        limit = 4 * (WAKE_CYCLES + 2 * SETTLE_CYCLES + PRECHARGE_CYCLES + 20);
+        limit = 4 * (LONGEST + 20);
         while ((outputs & mask) !== value && limit > 0) begin
             @(negedge clk);
             limit--;
@@ -450,18 +486,22 @@ module lsa10_ctrl_tb;
         en_req = 1'b1;
         wait_quiet("wake-up");
         expect_outputs(GAIN10 | {6'b0, 7'h15, 1'b0}, "after wake-up");
+        expect_settle(WAKE_TRIM_CYCLES, "wake-up at +21");
 
         g21_req = 1'b1;
         wait_quiet("gain 10 to 21");
         expect_outputs(GAIN21 | {6'b0, 7'h15, 1'b0}, "gain 21");
+        expect_settle(SETTLE_CYCLES, "gain 10 to 21");
 
         pulse_trim_load(7'h4a, 2);
         wait_quiet("trim load");
         expect_outputs(GAIN21 | {6'b0, 7'h4a, 1'b0}, "trim at gain 21");
+        expect_settle(TRIM_SETTLE_CYCLES, "trim load");
 
         g21_req = 1'b0;
         wait_quiet("gain 21 to 10");
         expect_outputs(GAIN10 | {6'b0, 7'h4a, 1'b0}, "gain 10 after 21");
+        expect_settle(SETTLE_CYCLES, "gain 21 to 10");
 
         // a trim load during a gain change, then a gain change during a trim load
         g21_req = 1'b1;
@@ -550,16 +590,41 @@ module lsa10_ctrl_tb;
         #(PERIOD / 5) rst_n = 1'b1;
         wait_quiet("wake-up after reset");
         expect_outputs(GAIN10 | {6'b0, 7'h45, 1'b0}, "wake-up after reset");
+
+        // wake-up at +0, -0 and -1, where only -1 turns a trim unit on
+        en_req = 1'b0;
+        wait_parked("power-down before wake-up at +0");
+        trim_req = 7'h00;
+        en_req = 1'b1;
+        wait_quiet("wake-up at +0");
+        expect_outputs(GAIN10, "wake-up at +0");
+        expect_settle(WAKE_CYCLES, "wake-up at +0");
+
+        en_req = 1'b0;
+        wait_parked("power-down before wake-up at -0");
+        trim_req = 7'h40;
+        en_req = 1'b1;
+        wait_quiet("wake-up at -0");
+        expect_outputs(GAIN10 | {6'b0, 7'h40, 1'b0}, "wake-up at -0");
+        expect_settle(WAKE_CYCLES, "wake-up at -0");
+
+        en_req = 1'b0;
+        wait_parked("power-down before wake-up at -1");
+        trim_req = 7'h41;
+        en_req = 1'b1;
+        wait_quiet("wake-up at -1");
+        expect_outputs(GAIN10 | {6'b0, 7'h41, 1'b0}, "wake-up at -1");
+        expect_settle(WAKE_TRIM_CYCLES, "wake-up at -1");
     endtask
 
     task automatic random_requests();
-        int gap, kind, longest;
-        longest = WAKE_CYCLES + 2 * SETTLE_CYCLES + PRECHARGE_CYCLES + 10;
+        int gap, kind;
         repeat (RANDOM_REQUESTS) begin
             kind = below(100);
             if (kind < 55) gap = below(5);
-            else if (kind < 90) gap = below(SETTLE_CYCLES + PRECHARGE_CYCLES + 8);
-            else gap = below(2 * longest);
+            else if (kind < 75) gap = below(SETTLE_CYCLES + PRECHARGE_CYCLES + 8);
+            else if (kind < 90) gap = below(TRIM_SETTLE_CYCLES + 8);
+            else gap = below(2 * (LONGEST + 10));
             wait_cycles(gap);
 
             kind = below(100);
@@ -568,6 +633,11 @@ module lsa10_ctrl_tb;
             end else if (kind < 88) begin
                 pulse_trim_load(7'(below(128)), 1 + below(4));
             end else if (kind < 94) begin
+                // some wake-ups at +0 or -0, with trim_req steady for a trim_load that just rose
+                if (!en_req && below(3) == 0) begin
+                    wait_cycles(4);
+                    trim_req = {1'(below(2)), 6'b0};
+                end
                 en_req = !en_req;
             end else if (kind < 99) begin
                 en_req = 1'b0;
@@ -586,8 +656,8 @@ module lsa10_ctrl_tb;
 
     initial begin
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
-        $display("lsa10_ctrl_tb: seed %0d, wake %0d, settle %0d, pre-charge %0d clocks",
-                 seed, WAKE_CYCLES, SETTLE_CYCLES, PRECHARGE_CYCLES);
+        $display("lsa10_ctrl_tb: seed %0d, wake %0d, settle %0d, pre-charge %0d, trim settle %0d clocks",
+                 seed, WAKE_CYCLES, SETTLE_CYCLES, PRECHARGE_CYCLES, TRIM_SETTLE_CYCLES);
         reset_test();
         directed_sequences();
         random_requests();
