@@ -323,3 +323,216 @@ tail at 50 µA the model still predicts 1.66 MHz at ss_hot idle in the faults ch
 fault is therefore aimed at a row of our own, model_predicted_bandwidth in ``signoff/lsa10.toml``,
 which holds the model's bandwidth to the 2 MHz design target. The healthy design gives 2.46 MHz
 there on the extracted amplifier.
+
+Modes on transistors
+--------------------
+
+The notes from here on belong to the second gain, the offset trim, the power-down and lsa10_ctrl.
+Their figures come from ``signoff sim`` of the mode testbenches on the present circuit (network,
+bias, trim DAC and Cm1b's switches as schematics, the amplifier extracted unless a note says
+schematic), and the tables at the end from ``make results`` and ``make crossings``.
+
+Power-down: a pull-up on n1 fed the mirror
+------------------------------------------
+
+The first power-down held out at vss by pulling n1 to vdd, so that the output NMOS turned on. With
+the stage-1 tail off, the pair's common source floats, and n1 at vdd drove current through both
+pair devices into n1d and the mirror's diode: 53 µA from vdd with en low at tt, against the
+0.1 µA row. Fix: n1 is left alone; lsa10_output holds out with a pull-down NMOS of its own (MD,
+gate from an inverter of en) and n2 at vdd with a PMOS (MU2), which turns the output PMOS off. The
+standby current is now 0.0118 µA at tt and 1.05 µA at ff_hot (pdown, extracted amplifier).
+
+Cm1b's switches: the transmission gate's dead zone
+--------------------------------------------------
+
+cmo joins cb to out, which spans 0 V to 0.8 V, so it is a transmission gate. As first sized it
+reached 6.96 kΩ at ss_cold in the middle of that range, where neither device has much overdrive,
+and cmb (cb to n1 at 0.3 V to 0.45 V) reached 2.27 kΩ at ss_hot, against the 3 kΩ row with no
+room. Both were widened (cmo's PMOS to 80 µm, cmb to two 40 µm halves). The switches bench now
+gives at most 1754 Ω (cmo, ss_cold) and the figures per corner are in the table at the end.
+
+Off switches between n1 and out
+-------------------------------
+
+With cmb and cmo both off, a single NMOS of each stands between n1 and out through cb. Their
+leakage, at ff_hot, loaded n1 and took the gain-10 loop gain at idle from 43.4 dB to 38.5 dB.
+Two trials did not help: a longer channel (widened to keep the on-resistance) gave 23.4 dB, and
+two devices in series 38.9 dB. Fix: each of those switches is split in two, and while it is off
+its middle is held on the replica of n1's voltage (MBR for cmb, MOR for cmo), so that the half on
+n1's side sees almost no voltage across it. The loop gain at idle came back to 43.3 dB at gain 10
+and is 37.3 dB at gain 21 (ff_hot, loop21, extracted).
+
+Cm1a and Cm1b
+-------------
+
+``make sizing`` splits the gain-10 Cm1 (3.6 pF) into Cm1a, which stays in lsa10_amp, and Cm1b
+on the numerical loop at β = 1/22, for the gain-21 bandwidth first and the margins second
+(``sizing/nmcf_split.toml``). The worst figures over the five corners from loop21 and ac21 on the
+extracted amplifier, for three values of Cm1a, run before the last widening of Cm1b's switches
+(which moved the chosen line to 55.26° and 1.638 MHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cm1a
+     - phase margin at gain 21, worst
+     - bandwidth at gain 21, worst (ss_hot idle)
+   * - 1.80 pF
+     - 54.35°
+     - not recorded
+   * - 1.85 pF (chosen)
+     - 55.29°
+     - 1.635 MHz
+   * - 1.90 pF
+     - 56.2°
+     - 1.603 MHz
+
+1.85 pF is the smallest of the three that keeps the 55° target at gain 21, and Cm1b = 1.75 pF
+makes up the gain-10 Cm1. Each 0.05 pF more costs about 0.03 MHz of the gain-21 bandwidth.
+
+Gain 21 at idle: loop gain under 40 dB
+--------------------------------------
+
+The design target is 40 dB of loop gain at 10 Hz at idle at gain 21, at every corner and crossing,
+and the incremental gain at idle within 1 %. It is missed after three attempts, and stays a miss:
+
+- Attempt 1, adopted: the T-switches above, which gave back the loss to switch leakage. Best
+  figures: 44.9 dB at tt, 36.8 dB at ss_hot and 37.3 dB at ff_hot (loop21, extracted), 33.7 dB at
+  the sf_hot crossing (``make crossings``, schematic amplifier); incremental gain at idle 20.70 V/V
+  at ss_hot (-1.43 %) and 20.58 V/V at sf_hot (-2.0 %).
+- Attempt 2, rejected: stage 2's mirror M8 and M9 at L = 1 µm (W = 18 µm, three fingers). +1.5 dB
+  at idle, but the gain-10 phase margin at ff_cold fell from 61.7° to 58.1° on the schematic.
+- Attempt 3, rejected: the output NMOS MN widened to 187.2 µm, to lower its saturation voltage.
+  35.7 dB at ss_hot, and the gain-21 bandwidth fell to 1.36 MHz, under the 1.5 MHz row.
+
+Cause: at idle out sits at the 0.1 V reference, and MN, with a saturation voltage of 0.198 V at
+ss_hot, is in triode with 0.29 mS of output conductance, so the output stage has almost no gain
+there and stage 2's output conductance (M6, 3 µS) sets most of the rest. Gain 21 halves β, which
+costs 6.4 dB against gain 10's 43 dB. Reaching 40 dB at sf_hot needs about 6 dB more open-loop gain
+at idle without moving the gain-21 bandwidth, which the three stages at this power do not give:
+each lever above trades it against a row. The gain-21 rows themselves are met (gain 21 within 1 %
+as the slope from 2.5 mV to 28.6 mV, worst 20.97 V/V at ss_hot).
+
+Gain-10 margins with the switches in
+------------------------------------
+
+The target keeps every gain-10 row at its margin from before the modes. Three rows lost a little,
+and three attempts did not win it back:
+
+- phase margin at ff_cold, 60 mV: 56.1° against 57.0° (extracted);
+- gain margin there: 12.10 dB against 12.30 dB;
+- noise at ss_hot: 24.58 nV/√Hz against 24.44 (the limit is 25), with the Kelvin switches and the
+  trim DAC in the noise run.
+
+Attempts: (1) cmo's transmission gate narrowed to 10 µm and 20 µm (NMOS and PMOS): +0.07° of
+phase margin, and cmo then misses 3 kΩ; (2) Kelvin switches at 40 µm: -0.3°; (3) Cm1b at 1.9 pF:
+57.47° and 12.32 dB at ff_cold, but the gain-10 bandwidth at ss_hot fell to 2.363 MHz, under the
+2.418 MHz it had before. All three were rejected. Cause: cb's switch resistance in series with
+Cm1b and the switches' capacitance on n1 and out move the n1 pole down a little, and the Kelvin
+switches add their resistance to the network's input legs; the noise run does not split the
+sources. Every one of these rows is met with room (50°, 10 dB, 25 nV/√Hz).
+
+Trim DAC settling
+-----------------
+
+The controller first raised ready 2 µs (SETTLE_CYCLES) after a trim load, as after a gain change,
+and the cosim bench's one load (+20 from +0) met the 0.6 mV row. Transients of the front end with
+the codes stepped directly (scratch runs, not committed, extracted amplifier at 20 mV) showed that
+the DAC itself is slow. From +0 to +1 at tt the output did not move for about 5 µs and reached its
+final value after about 10 µs. From +31 to +32 it overshot by 1.68 mV at 2 µs and came within
+0.6 mV after 6.5 µs at tt, 9.6 µs at ss_hot, 8.6 µs at ff_hot and 5.0 µs at ss_cold; from +63 to
++0 after 9.2 µs at ss_hot. A wake-up at +63 came within 0.6 mV 6.0 µs after en at ss_hot, beyond
+WAKE_CYCLES. After 30 µs every case was within 0.064 mV.
+
+Cause: the units are source-switched stacks of up to 64 devices in series at 37 nA. While a unit
+is off, its inner nodes float up on leakage, and at turn-on they must discharge through the stack
+before its current reaches n1. At turn-off the stack keeps sinking from n1 while its floating
+nodes charge up on its own subthreshold current, a tail that falls roughly as 1/t.
+
+Fix: a trim load waits TRIM_SETTLE_CYCLES (600 clocks, 30 µs at 20 MHz) before ready, and a
+wake-up at a nonzero code waits the longer of the two counts; the gain changes keep
+SETTLE_CYCLES. The cosim bench now loads +63 and then -0, which turns every unit off and moves the
+sign. A faster DAC would use shorter stacks on a lower bias line of its own, or hold an off unit's
+source high rather than floating; that is left for a later revision.
+
+Trim DAC and the wake-up time
+-----------------------------
+
+With the trim DAC in, the wake-up time at code +0 at ss_hot grew from 0.67 µs to 2.56 µs (wake,
+extracted), against the 5 µs row. Two causes are likely and the runs did not separate them: the
+DAC's 168 unit fingers hang 2350 µm² of gate on vbn, which the bias line charges at wake-up, and
+the off units' floating sources, which start low and let the stacks sink from n1 until they have
+charged up (the tail of "Trim DAC settling"). Weighting the top bits by fingers and the bottom bits
+by stack length kept the gate area at 2350 µm², against 4030 µm² for fingers alone. It is left so,
+with the row met.
+
+Trim drift with temperature
+---------------------------
+
+The trim sinks a copy of the bias current from n1 or n1d, so its input-referred size is about
+1.1 I/gm1, and it follows the bias against gm1. The trim_ends bench at ss_cold and ss_hot
+(``signoff sim signoff/lsa10.toml trim_ends``, schematic trim DAC) gives +63 at 3.134 mV above +0
+at -40 °C and 4.568 mV at 125 °C: 8.7 µV/°C at full code, about 2.4 µV/°C for each millivolt
+trimmed. The untrimmed offset drifts -0.16 µV/°C at ss with no mismatch (the same runs at code +0), and
+the design review's drift run (E6, 40 mismatch samples, extracted) gave σ 0.38 µV/°C and at worst
+-1.14 µV/°C. So a trim of 1 mV brings in about
+six times the untrimmed spread of drift. The lever that cancels it is one whose input-referred step
+does not depend on gm1: a trim in the network, a tapped rppd string in the reference leg, whose
+step is a ratio of resistors times the reference. A current trim that copies the stage-1 tail
+instead of vbn's line does not cancel it, because I/gm1 of the pair itself grows with temperature
+(about n kT/q in weak inversion). The present DAC stays: its rows are met, and a drift-free trim is
+left for a later revision.
+
+Offset spread, schematic against extracted
+------------------------------------------
+
+The controlled run on the present circuit (dc testbench at tt, 200 fixed-seed mismatch samples
+each, scratch runs, not committed): the schematic amplifier with the pair and mirror as
+multi-finger devices gave an offset sigma of 0.421 mV, the same schematic with every finger of the
+pair and mirror as an instance of its own 0.414 mV, and the extracted amplifier 0.410 mV. Two
+independent 200-sample estimates of a sigma differ by about 7 % in one standard deviation. The
+finger split moves the schematic's figure by 1.7 %, so per-finger extraction is not what set the
+two apart. The earlier gap (0.467 mV against 0.394 mV on the circuit before the modes, 17 %) does
+not appear on the present circuit; this run does not tell whether it was chance, about 2.4
+standard deviations, or part of the circuit before the modes.
+
+Mixed-signal bench slips
+------------------------
+
+- d_cosim's input bridges first had a band between their low and high thresholds, and the X state
+  in it clocked Icarus twice for each edge of the clock. They now switch at half the supply with
+  both thresholds equal.
+- The compiled controller is found through ``$ROOT``, the project's root that signoff gives each
+  run; a path relative to the deck broke in signoff's run folders.
+- At the operating point the controller has not run, so every control is low, both taps are off
+  and the network floats. The supply now ramps up from 0 V, so that the operating point is taken
+  with everything at 0 V, and reset sets the controls.
+- The bench's count of broken invariants found one at tt: reset turns tap10 and cmb on in the same
+  clock, and tap10's gate, with the smaller load, rose a fraction of a nanosecond before cmb's.
+  Gain 10 without Cm1b for that moment is harmless with en low, because the amplifier is off. The
+  count now runs while en is high; the RTL testbench checks the invariants at every cycle, en low
+  included.
+
+Mode testbench slips
+--------------------
+
+- Operating-point vectors are gone once an ac analysis has run in the same control block. The
+  switch and loop benches keep the values they need in variables (``set name = "$&vector"``) first.
+- In the first switches bench cb floated at ss_cold while the switch under test was off, and the
+  run did not converge. One switch is always on now, so that cb never floats.
+- The trim bench first took a fresh operating point for each of the 128 codes: minutes for each,
+  and no convergence at ss_cold. It is now one dc sweep of a code voltage that B-sources turn into
+  the bits, each code starting from the one before. Every change of code still fell back to gmin
+  stepping, up to half a minute a code, because the off units' stacks float on leakage. A shunt of
+  1 TΩ on every node (``rshunt``) brought it to 3 minutes at tt and 13 minutes at ss_cold, with
+  the output moved by under 1 µV. The trim range is read by a bench of its own at +0, +63 and -63
+  (17 seconds for the five corners), which the sign-swap fault aims at.
+
+lsa10_ctrl synthesis
+--------------------
+
+Yosys maps lsa10_ctrl to the kit's standard cells (``make ctrl-synth``, typical Liberty): 255
+cells, 4314 µm², with 46 flip-flops and one sg13g2_lgcp_1 clock gate (243 cells and 43 flip-flops
+before the trim's own settle count widened the counter to 10 bits). The testbench passes on the
+synthesised netlist too. Its power report with en low comes with the OpenROAD flow, which is not
+built yet (``signoff/pending``).

@@ -4,11 +4,13 @@ lsa10 design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan,
 and a second time later from the same two documents. The first cut was then measured against the
 corners (D1 to D6), and the plan for closing the corners and drawing the amplifier was reviewed
-once more (L1 to L5). Each finding below has a failing case, the fix that went into the design, and
+once more (L1 to L5). The drawn amplifier was measured (E1 to E6) and the plan for the modes was
+reviewed (M1 to M5) before the modes were built. Each finding below has a failing case, the fix that went into the design, and
 the testbench, test or run that covers it. "Covered" means that the run or test exists in this
 revision and was run. The figures of the first two tables were measured on the first cut, before
 the re-sizing, and are from the schematic unless they say otherwise. The figures of the last two
-tables are from the present circuit.
+tables before the modes are from the circuit of their time; those of E1 to E6 and M1 to M5 give
+the review's figure and then the present circuit's.
 
 Findings of the first review
 ----------------------------
@@ -262,3 +264,121 @@ The kit's own wide-metal checks were also read while writing the rule script. It
 spacing check counts a wide line's own edge as a shield, so two wide lines facing each other are
 never flagged, and its LU.b check passes an N+ shape that touches the grown ties anywhere, even
 where part of it lies farther than 20 µm. Our script measures both cases, and its tests hold them.
+
+Findings of the measurements of the drawn amplifier
+---------------------------------------------------
+
+The cases are the review's figures on the drawn amplifier before the modes; the fixes and the
+covering runs are on the present circuit, with the amplifier extracted and the network, bias,
+trim DAC and Cm1b's switches as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Idle is the weakest point, and gain 21 halves the loop gain there: 43 dB at ss_hot and
+       ff_hot and 40.2 dB at sf_hot at gain 10, about 34 dB at sf_hot at β = 1/22.
+     - design target missed (no row)
+     - The switches that can join n1 to out through cb are T-switches with their middle on the
+       replica, so that their leakage no longer loads n1. Two further attempts (a longer stage-2
+       mirror, a wider output NMOS) cost a row each and were rejected; the design notes give the
+       three attempts, the cause and the best figures.
+     - Run, target missed. loop21 at the five corners: 44.9 dB at tt, 36.8 dB at ss_hot, 37.3 dB
+       at ff_hot; ``make crossings``: 33.7 dB at sf_hot; incremental gain at idle 20.70 V/V at
+       ss_hot (ac21) and 20.58 V/V at sf_hot. The gain21 row (slope 2.5 mV to 28.6 mV) is met,
+       worst 20.97 V/V at ss_hot.
+   * - E2
+     - Recovery slowed with the larger capacitors (0.57 µs at ss_hot after a 100 mV overload),
+       and these times set the settle counts of the mode changes.
+     - sets the controller's counts
+     - SETTLE_CYCLES is 40 clocks (2 µs at 20 MHz) and WAKE_CYCLES 100 (5 µs), above the worst
+       settling that the mode and wake benches measure. The trim DAC proved slower than either
+       (up to 9.6 µs to 0.6 mV after a change of code, design notes), so a trim load, and a
+       wake-up at a nonzero code, wait TRIM_SETTLE_CYCLES (600, 30 µs).
+     - Covered. mode: |out - final| 2 µs after the last step at most 0.081 mV (ss_hot); wake:
+       2.56 µs at ss_hot; cosim, with trim loads of +63 and then -0: see the ready_error row of
+       the results table; all against 0.6 mV and 5 µs.
+   * - E3
+     - n1 carries 5.7 pF, so Cm1 is 3.6 pF, and halving it for gain 21 is not free.
+     - constrains M2
+     - Cm1a is sized on the numerical loop at β = 1/22 (``make sizing``): 1.85 pF, Cm1b 1.75 pF.
+     - Covered by ``make sizing`` (``sizing/nmcf_split.toml``), loop21 and ac21 at the five
+       corners and the crossings.
+   * - E4
+     - Little room on three rows: 57.0° and 12.3 dB at ff_cold, 24.44 nV/√Hz at ss_hot.
+     - design target missed (rows met)
+     - Three attempts (a narrower cmo, wider Kelvin switches, Cm1b at 1.9 pF) each cost another
+       row and were rejected; the design notes give them.
+     - Run, target missed. loop: 56.1° and 12.10 dB at ff_cold; noise: 24.58 nV/√Hz at ss_hot,
+       with the switches and the DAC in; all rows met.
+   * - E5
+     - The offset spread differs between the schematic and the extracted amplifier (0.467 mV and
+       0.394 mV over 200 samples).
+     - sizes the trim range
+     - A controlled run: 200 samples each of the schematic with multi-finger devices, the
+       schematic with every finger of the pair and mirror apart, and the extracted amplifier.
+     - Run once, on scratch copies, not committed: 0.421 mV, 0.414 mV and 0.410 mV. The finger
+       split is not the cause; the earlier gap does not appear on the present circuit. The trim
+       range, at least 2.96 mV, is above 3 sigma of either figure.
+   * - E6
+     - The untrimmed offset hardly drifts (σ 0.38 µV/°C), so the trim sets the drift.
+     - drift after trim
+     - None in this revision: the design notes give the trim's drift (8.7 µV/°C at full code at
+       ss, 2.4 µV/°C for each millivolt trimmed) and the lever that would cancel it.
+     - trim_ends at ss_cold and ss_hot, schematic trim DAC.
+
+Findings of the review of the plan for the modes
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Pre-charging cb from n1d cancels Cm1a through the mirror and leaves about 1° to 16° of
+       phase margin during every change from gain 21 to 10.
+     - oscillation at every gain change
+     - cb is never tied to n1d. cmbp pre-charges it from a replica of n1's voltage outside the
+       loop (MRP, a 2.8 µm copy of the stage-1 tail, into MRN, one finger of the mirror).
+     - Covered. loop21 in the pre-charge state at the five corners: worst 55.26° and 15.54 dB
+       (ff_cold, the worst of both states); the mode and cosim benches run the change.
+   * - M2
+     - Halving Cm1 does not keep the margins; the gain-21 bandwidth binds.
+     - breaks the gain-21 rows
+     - ``make sizing`` sizes Cm1a on the numerical loop at β = 1/22, bandwidth first.
+     - Covered. bandwidth21 at least 1.638 MHz (ss_hot), phase margin21 at least 55.26°, gain
+       margin21 at least 15.54 dB (ff_cold), at the five corners; at the crossings 1.642 MHz
+       (sf_hot), 56.05° and 15.57 dB (ss_cold_bcs).
+   * - M3
+     - A floating cb is driven below ground after a change requested at 50 mV, and charge reaches
+       n1 with ready high.
+     - corrupts the output while ready is high
+     - While Cm1b is out of the loop, cmo (a transmission gate) holds cb on out; the replica
+       pre-charge comes only just before cb rejoins n1.
+     - Covered. mode: changes at 20 mV and from 50 mV with the falling edge after it, at most
+       0.081 mV from final (ss_hot); cosim: the change back to gain 10 from 50 mV, at most 0.21 mV
+       at ready (ff_hot).
+   * - M4
+     - An ungated controller draws about 17 µA in standby against a 0.1 µA row.
+     - the standby row cannot be met as written
+     - The 0.1 µA row holds for the analog front end alone; with en low lsa10_ctrl gates its
+       clock everywhere but the en_req synchroniser (2 of 43 flip-flops).
+     - Partly. pdown: 0.0118 µA at tt and 1.05 µA at ff_hot. The controller's power report on the
+       routed netlist with en low needs the OpenROAD flow, which is not built; it is listed in
+       ``signoff/pending``.
+   * - M5
+     - The cosim and trim benches at one corner cannot see the worst corners.
+     - unchecked rows
+     - Both run at the five corners.
+     - Covered by ``signoff run signoff/lsa10.toml`` (cosim, trim, trim_ends).

@@ -40,15 +40,15 @@ At gain 21 the feedback factor halves (1/22), so with the same Miller capacitor 
 
 The trim DAC sinks a binary-weighted current from n1 or from n1d by its sign bit, from NMOS units on vbn switched at their sources. With en low, vbp is pulled to vdd and the bench current to vss, which cuts every tail, the trim DAC and the replica, n2 is pulled to vdd so that the output PMOS is off, and out is held at vss.
 
-lsa10_ctrl sequences the modes on the power-management chip's clock (1 MHz to 20 MHz). It synchronises en_req, g21_req and trim_load with two flip-flops each and changes one analog control per clock, so the taps switch make-before-break and Cm1b's switches break-before-make. ready falls one clock before a control moves, and rises once every control has been steady for SETTLE_CYCLES, or for WAKE_CYCLES after en rises. A request that arrives during a sequence is served after it, in order of arrival, except a falling en_req, which drops en and ready on the next clock and then returns the other controls to their reset state. With en low, the clock is gated everywhere but the en_req synchroniser, which is 2 of the 43 flip-flops. Its counts are parameters; the defaults below are for 20 MHz.
+lsa10_ctrl sequences the modes on the power-management chip's clock (1 MHz to 20 MHz). It synchronises en_req, g21_req and trim_load with two flip-flops each and changes one analog control per clock, so the taps switch make-before-break and Cm1b's switches break-before-make. ready falls one clock before a control moves, and rises once every control has been steady for SETTLE_CYCLES after a gain change, for TRIM_SETTLE_CYCLES after a trim load, and for WAKE_CYCLES after en rises (TRIM_SETTLE_CYCLES if that is longer and the code is not zero). The trim DAC is the slow one: its long unit stacks take up to 10 µs to come within 0.6 mV at the output after a change of code (design notes, "Trim DAC settling"). A request that arrives during a sequence is served after it, in order of arrival, except a falling en_req, which drops en and ready on the next clock and then returns the other controls to their reset state. With en low, the clock is gated everywhere but the en_req synchroniser, which is 2 of the 46 flip-flops. Its counts are parameters; the defaults below are for 20 MHz.
 
 | Sequence | Steps, at least one clock each |
 |---|---|
 | reset (rst_n low) | en 0, tap10 1, tap21 0, cmb 1, cmo 0, cmbp 0, trim 0, ready 0 |
-| wake-up | en 1 with trim from trim_req, ready 1 after WAKE_CYCLES (100) |
+| wake-up | en 1 with trim from trim_req, ready 1 after WAKE_CYCLES (100), or after TRIM_SETTLE_CYCLES if longer and the code is not zero |
 | gain 10 to 21 | ready 0, tap21 1, tap10 0, cmb 0, cmo 1, ready 1 after SETTLE_CYCLES (40) |
 | gain 21 to 10 | ready 0, cmo 0, cmbp 1 for PRECHARGE_CYCLES (8), cmbp 0, cmb 1, tap10 1, tap21 0, ready 1 after SETTLE_CYCLES |
-| trim load | ready 0, new code, ready 1 after SETTLE_CYCLES |
+| trim load | ready 0, new code, ready 1 after TRIM_SETTLE_CYCLES (600) |
 | power-down (en_req low) | en 0 and ready 0, then cmo, cmbp and trim 0, then cmb 1, tap10 1, tap21 0 |
 
 | lsa10_ctrl port | Direction | Description |
@@ -62,11 +62,11 @@ lsa10_ctrl sequences the modes on the power-management chip's clock (1 MHz to 20
 | en, tap21, tap10, cmb, cmo, cmbp, trim[6:0] | output | to the front end's ports of the same names |
 | ready | output | out is valid for the ADC |
 
-`rtl/lsa10_ctrl.sv` is checked by its self-checking Icarus testbench (`tests/rtl/lsa10_ctrl_tb.sv`: every sequence, 1000 seeded random requests with overlaps in both orders, the invariants and a reference model at every clock, and a reset test that fails on any unknown output) and synthesised by Yosys to the kit's standard cells (243 cells, 4098 µm², 43 flip-flops and one sg13g2_lgcp_1 clock gate, typical Liberty). `benches/cosim.sp` runs the same RTL inside ngspice through d_cosim against the transistor front end at every corner.
+`rtl/lsa10_ctrl.sv` is checked by its self-checking Icarus testbench (`tests/rtl/lsa10_ctrl_tb.sv`: every sequence, 1000 seeded random requests with overlaps in both orders, the invariants and a reference model at every clock, and a reset test that fails on any unknown output) and synthesised by Yosys to the kit's standard cells (255 cells, 4314 µm², 46 flip-flops and one sg13g2_lgcp_1 clock gate, typical Liberty). `benches/cosim.sp` runs the same RTL inside ngspice through d_cosim against the transistor front end at every corner.
 
 ## Results
 
-The table below is written by `make results` from the `spec/values.csv` files of its runs, and nothing in it is typed by hand. The extracted columns come from `signoff run --only spec` of `signoff/lsa10.toml`, `signoff/lsa10_amp.toml` and `signoff/lsa10_crossings.toml`, in which lsa10_amp is the netlist that Magic extracts (capacitance only) from its layout and the bias and network stay schematic. The schematic column comes from `signoff sim --schematic` of each bench of the same configurations, where lsa10_amp is its hand-written level over the three xschem leaves with the kit's junction areas and no wire estimates. Each cell gives the worst value and its corner, and "typical" lists the values at tt (idle first, then 60 mV, where a bench prints both). Note that signoff labels every figure of these runs "schematic" in its own table, because the bias and the network are not drawn.
+The table below is written by `make results` from the `spec/values.csv` files of its runs, and nothing in it is typed by hand. The extracted columns come from `signoff run --only spec` of `signoff/lsa10.toml`, `signoff/lsa10_amp.toml` and `signoff/lsa10_crossings.toml`, in which lsa10_amp is the netlist that Magic extracts (capacitance only) from its layout, while the network, the bias, the trim DAC and Cm1b's switches (lsa10_rnet, lsa10_bias, lsa10_trim, lsa10_cmsw) are still schematic: they are not drawn yet. The schematic column comes from `signoff sim --schematic` of each bench of the same configurations, where lsa10_amp is its hand-written level over the three xschem leaves with the kit's junction areas and no wire estimates. Each cell gives the worst value and its corner, and "typical" lists the values at tt (idle first, then 60 mV, where a bench prints both). Note that signoff labels every figure of these runs "schematic" in its own table, because those four leaves are not drawn.
 
 <!-- results: written by make results, do not edit by hand -->
 | Row | Conditions | Limit | Schematic, worst | Extracted, worst | Extracted, typical | Met |
