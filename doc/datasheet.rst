@@ -13,7 +13,9 @@ The gain is set by a difference network of 22 identical rppd segments (R1 is one
 (lsa10_amp) has three stages compensated by nested Miller capacitors with a feedforward output
 stage (NMCF). A bias block (lsa10_bias) derives its bias voltages from the 10 µA bench current at
 ibias. lsa10 runs from 1.08 V to 1.32 V over -40 °C to 125 °C and uses only sg13_lv MOS, rppd
-resistors and cap_cmim capacitors.
+resistors and cap_cmim capacitors. A second gain of 21 for light loads, a 7-bit offset trim and a
+power-down are set through mode inputs by lsa10_ctrl, a small controller in SystemVerilog on the
+chip's clock (see Modes).
 
 Ports
 -----
@@ -45,7 +47,8 @@ Ports
    * - out
      - output
      - 0.1 V to 0.8 V
-     - vref + 10 (sensep - sensen), into the 5 pF ADC sampling capacitor
+     - vref + G (sensep - sensen), G = 10 or 21, into the 5 pF ADC sampling capacitor; 0 V with
+       en low
    * - vdd
      - supply
      - 1.08 V to 1.32 V
@@ -54,6 +57,22 @@ Ports
      - supply
      - 0 V
      - ground, shared with the ground end of the shunt
+   * - en
+     - input
+     - vdd logic
+     - high: on; low: every bias cut, out held at vss
+   * - tap21, tap10
+     - input
+     - vdd logic
+     - Kelvin taps of gain 21 and gain 10
+   * - cmb, cmo, cmbp
+     - input
+     - vdd logic
+     - Cm1b's top plate to n1, to out, to the replica of n1
+   * - trim6 ... trim0
+     - input
+     - vdd logic
+     - trim code, sign in trim6, magnitude in trim5 ... trim0
 
 Operating conditions
 --------------------
@@ -491,7 +510,34 @@ Nominal errors are from the dc testbench at every corner (extracted, signoff run
 
 The offset spread dominates the total error over the whole range, and at small shunt voltages it
 is far larger than the nominal error. A system that needs a few percent at small load currents must
-calibrate the offset, for example from a reading taken with the load off.
+calibrate the offset, for example from a reading taken with the load off, and load the trim code
+that cancels it (see Modes).
+
+Modes
+-----
+
+The mode inputs are driven by lsa10_ctrl and by nothing else in the product, and every figure
+above is taken in the state after wake-up: en high, gain 10, trim code +0 (before trim).
+
+- **Gain 21** (tap21 and cmo high, tap10 and cmb low) covers 0 to 28.6 mV across the shunt for
+  light loads. The Kelvin taps move the amplifier's inputs along the network, and Cm1b leaves the
+  loop so that the bandwidth holds at half the feedback factor.
+- **Trim** sinks a binary-weighted current from n1 or n1d, which moves the input-referred offset
+  by about 0.06 mV a step at tt (0.05 mV to 0.075 mV over the corners), from -63 to +63. After
+  a change of code the output needs up to about 10 µs to come within 0.6 mV, so lsa10_ctrl raises
+  ready 30 µs after a trim load.
+- **Power-down** (en low) cuts every bias current, turns the output PMOS off and holds out at vss.
+  lsa10_ctrl raises ready 5 µs after en rises at code +0, and 30 µs after it at any other code.
+
+lsa10_ctrl changes one control a clock, so the taps switch make-before-break and Cm1b's switches
+break-before-make, and holds ready low from one clock before the first change until the output
+has settled. The figures below are from the mode testbenches at the five corners, on the same
+circuits as the table above; the trim DAC and Cm1b's switches are schematics, as are the network
+and the bias.
+
+.. modes: written by make datasheet, do not edit by hand
+
+.. end of modes
 
 Typical performance curves
 --------------------------
@@ -559,16 +605,16 @@ range must be discarded.
 Layout
 ------
 
-lsa10_amp is drawn by a Magic script with the kit's device generators and measures 229 µm by
-88 µm. The Miller capacitors are stacked on the left with their bottom plates on out, and the
+lsa10_amp is drawn by a Magic script with the kit's device generators and measures 217 µm by
+91 µm. The Miller capacitors are stacked on the left with their bottom plates on out, and the
 transistor rows are on the right, from the output PMOS at the bottom to the input pair in common
 centroid at the top. Every NMOS row has its own substrate tie strip, and every PMOS row its own
-n-well and ties. The bias block and the network are not drawn, and every extracted figure above
-has them as schematics.
+n-well and ties. The bias block, the network, the trim DAC and Cm1b's switches are not drawn,
+and every extracted figure above has them as schematics.
 
 .. figure:: lsa10_amp_layout.png
 
-   lsa10_amp, 229 µm by 88 µm (``make layout``, picture by ``make layout-plot``).
+   lsa10_amp, 217 µm by 91 µm (``make layout``, picture by ``make layout-plot``).
 
 How the figures are made
 ------------------------
@@ -588,7 +634,7 @@ every figure of a locked row against the ``spec/values.csv`` that signoff wrote 
      - ``signoff run --only spec`` of ``signoff/lsa10.toml`` (extracted amplifier, every bench and
        corner, 40 mismatch samples at tt, the model bench), and ``signoff sim --schematic`` of
        every bench
-     - electrical characteristics, total error, response and step curves
+     - electrical characteristics, total error, modes, response and step curves
    * - ``make model-record``
      - the model bench at tt
      - input resistance and noise gain

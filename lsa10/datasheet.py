@@ -580,6 +580,53 @@ def total_error(sweeps, sigmas, spread):
             f"{source}")
 
 
+# modes
+
+# The mode rows of signoff/lsa10.toml, as the datasheet names them: row, parameter, conditions,
+# unit and digits. Each is read from values.csv of the same signoff run as the table above.
+MODE_ROWS = (
+    ("gain21", "Gain, gain 21", "2.5 mV to 28.6 mV slope", "V/V", 5),
+    ("bandwidth21", "Closed-loop bandwidth, gain 21", "5 pF load, idle and 28.6 mV", "MHz", 3),
+    ("phase_margin21", "Phase margin, gain 21", "idle and 28.6 mV, gain 21 and pre-charge", "°", 3),
+    ("gain_margin21", "Gain margin, gain 21", "idle and 28.6 mV, gain 21 and pre-charge", "dB", 3),
+    ("settling21", "Settling time, gain 21", "0.6 V step to 0.1 %, both edges", "µs", 3),
+    ("standby", "Standby supply current", "en low, the front end's own current", "µA", 3),
+    ("standby_out", "Output in standby", "en low", "mV", 3),
+    ("wake", "Wake-up time", "en rising to 0.1 %, code +0, idle and 60 mV", "µs", 3),
+    ("mode_change", "Output error after a gain change", "2 µs after the last step, at 20 mV and from 50 mV",
+     "mV", 3),
+    ("ready_error", "Output error at ready", "|out - final| at each rise of ready, lsa10_ctrl driving", "mV", 3),
+    ("trim_range", "Trim range", "+63 and -63 from +0, the smaller, input-referred", "mV", 3),
+    ("trim_step", "Trim step", "largest between adjacent signed codes, input-referred", "mV", 3),
+    ("cb_switches", "Cm1b switch resistance", "cmb, cmo and cmbp over their voltage range", "Ω", 3),
+    ("kelvin_switches", "Kelvin switch resistance", "the four taps over their gain's shunt range", "Ω", 3),
+)
+
+
+def mode_values(values, row):
+    """(min, the values at tt, max) of a row over every corner and condition. A row with several
+    values at a corner (idle and 28.6 mV, or three switches) gives all of them at tt."""
+    found = values.get(row)
+    if not found:
+        raise DatasheetError(f"values.csv: no values of the mode row {row}")
+    numbers = [value for value, _ in found]
+    typical = [value for value, where in found if where == "tt"]
+    if not typical:
+        raise DatasheetError(f"values.csv: the mode row {row} has no value at tt")
+    return min(numbers), typical, max(numbers)
+
+
+def mode_table(runs):
+    rows = []
+    for row, name, conditions, unit, digits in MODE_ROWS:
+        low, typical, high = mode_values(runs.values, row)
+        typical_text = " / ".join(number(value, digits) for value in typical)
+        rows.append([name, f"{conditions}, every corner", number(low, digits), typical_text, number(high, digits),
+                     unit, EXTRACTED, RESULTS_RUN])
+    header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Source", "Run"]
+    return list_table(header, rows, (18, 30, 8, 8, 8, 8, 9, 20))
+
+
 # document
 
 def markers(name):
@@ -649,6 +696,7 @@ def main(argv=None):
             data, corners, pairs, sigmas, schematic_sigmas, spread, spectrum, network, overload,
             rows["model_bandwidth"]["max"]))
         text = replace_between(text, "total error", total_error(sweeps, sigmas, spread))
+        text = replace_between(text, "modes", mode_table(runs))
         plots = {Path(args.response_plot).resolve(), Path(args.step_plot).resolve()}
         check_images(text, document.parent, plots)
     except (DatasheetError, results.ResultsError) as error:

@@ -114,9 +114,32 @@ def build_runs(root):
             write(folder / "dc" / f"tt_sample_{number}" / "post.log", figures_text([
                 ("gain_vv", gain), ("offset_mv", offset), ("pair_margin_mv", 150), ("tail_margin_mv", 60)]))
     values.append(f'offset_sigma,"tt, sigma of 3 samples",{np.std(SAMPLE_OFFSETS, ddof=1)},mV,schematic')
+    values += mode_values_lines()
     write(spec / "values.csv", "\n".join(values) + "\n")
     write(root / "schematic" / "spec" / "values.csv", "row,where,value,unit,netlist\n"
           f'offset_sigma,"tt, sigma of 3 samples",{np.std(SCHEMATIC_OFFSETS, ddof=1)},mV,schematic\n')
+
+
+# Mode rows: the largest value at ss_hot, the smallest at ff_cold, and tt in the middle; rows with
+# two values at a corner list them low-high at tt and high-low elsewhere, so either order is seen.
+MODE_VALUES = {
+    "gain21": {"tt": (20.98,), "ss_cold": (20.985,), "ss_hot": (21.05,), "ff_cold": (20.9,), "ff_hot": (20.97,)},
+    "bandwidth21": {"tt": (2.6, 3.7), "ss_cold": (3.9, 3.2), "ss_hot": (4.5, 1.64), "ff_cold": (3.3, 1.2),
+                    "ff_hot": (3.1, 2.0)},
+    "wake": {"tt": (1.06, 1.69), "ss_cold": (1.8, 1.1), "ss_hot": (2.56, 1.9), "ff_cold": (0.9, 0.5),
+             "ff_hot": (1.2, 1.0)},
+}
+MODE_ROWS_SAME = ("phase_margin21", "gain_margin21", "settling21", "standby", "standby_out", "mode_change",
+                  "ready_error", "trim_range", "trim_step", "cb_switches", "kelvin_switches")
+
+
+def mode_values_lines():
+    lines = []
+    for row, corners in MODE_VALUES.items():
+        lines += [f"{row},{corner},{value},,schematic" for corner, found in corners.items() for value in found]
+    for row in MODE_ROWS_SAME:
+        lines += [f"{row},{corner},1.5,,schematic" for corner in CORNERS]
+    return lines
 
 
 @pytest.fixture
@@ -298,3 +321,31 @@ def test_missing_or_garbled_input_fails(tree, capsys, damage):
     assert not (tree / "response.png").exists()
     message = capsys.readouterr().err
     assert message.startswith("datasheet: ") and len(message.splitlines()) == 1
+
+
+# modes
+
+def test_mode_table_known_answers(tree):
+    assert run(tree) == 0
+    text = (tree / "datasheet.rst").read_text()
+    assert "old modes" not in text
+    modes = text.split(".. modes:")[1]
+    rows = {row[0]: row for row in table_rows(modes)}
+    assert rows["Gain, gain 21"][2:6] == ["20.9", "20.98", "21.05", "V/V"]
+    assert rows["Closed-loop bandwidth, gain 21"][2:5] == ["1.2", "2.6 / 3.7", "4.5"]
+    assert rows["Wake-up time"][2:5] == ["0.5", "1.06 / 1.69", "2.56"]
+    assert rows["Trim range"][2:5] == ["1.5", "1.5", "1.5"]
+    assert len(rows) == 1 + len(datasheet.MODE_ROWS)
+    assert all(row[6] == "extracted" for name, row in rows.items() if name != "Parameter")
+
+
+@pytest.mark.parametrize("damage, reason", [
+    ("wake,", "no values of the mode row wake"),
+    ("gain21,tt,", "gain21 has no value at tt"),
+])
+def test_mode_table_needs_every_row_at_tt(tree, capsys, damage, reason):
+    path = tree / "spec" / "values.csv"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if not line.startswith(damage)))
+    assert run(tree) != 0
+    assert reason in capsys.readouterr().err

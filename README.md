@@ -36,7 +36,7 @@ The network gives out = vref + G (sensep - sensen). Each side is one string of 2
 
 ## Modes
 
-At gain 21 the feedback factor halves (1/22), so with the same Miller capacitor the loop crossover and the bandwidth halve too. Cm1 is therefore split: Cm1a (1.8 pF) stays in lsa10_amp, and Cm1b (1.8 pF, in lsa10_cmsw) joins it on n1 at gain 10 and leaves the loop at gain 21. Out of the loop, Cm1b is held with both plates on out by a transmission gate (cmo), so it carries no charge and cannot pull its top plate below ground when out falls. Before it rejoins, its top plate is charged to a replica of n1's voltage (cmbp), one finger of the stage-1 mirror as a diode on 2.8 µA from vbp. The top plate is never tied to n1d, whose current the mirror copies, inverted, into n1. `make sizing` chooses Cm1a as the largest capacitor that keeps the gain-21 bandwidth at ss_hot (`sizing/nmcf_split.toml`).
+At gain 21 the feedback factor halves (1/22), so with the same Miller capacitor the loop crossover and the bandwidth halve too. Cm1 is therefore split: Cm1a (1.85 pF) stays in lsa10_amp, and Cm1b (1.75 pF, in lsa10_cmsw) joins it on n1 at gain 10 and leaves the loop at gain 21. Out of the loop, Cm1b is held with both plates on out by a transmission gate (cmo), so it carries no charge and cannot pull its top plate below ground when out falls. Before it rejoins, its top plate is charged to a replica of n1's voltage (cmbp), one finger of the stage-1 mirror as a diode on 2.8 µA from vbp. The top plate is never tied to n1d, whose current the mirror copies, inverted, into n1. `make sizing` chooses Cm1a as the largest capacitor whose numerical loop at tt and β = 1/22 keeps 2.55 MHz of closed-loop bandwidth (`sizing/nmcf_split.toml`), a target set so that the transistors keep at least 1.6 MHz at ss_hot and 55° of phase margin at gain 21 (design notes, "Cm1a and Cm1b").
 
 The trim DAC sinks a binary-weighted current from n1 or from n1d by its sign bit, from NMOS units on vbn switched at their sources. With en low, vbp is pulled to vdd and the bench current to vss, which cuts every tail, the trim DAC and the replica, n2 is pulled to vdd so that the output PMOS is off, and out is held at vss.
 
