@@ -7,7 +7,7 @@ CONFIG := signoff/lsa10.toml
 PYTHON ?= python3
 
 .PHONY: all netlists layout layout-plot rules test signoff setup sense plots sizing crossings results clean datasheet \
-	model-record spread noise-spectrum
+	model-record spread noise-spectrum offset-fingers
 
 all: netlists
 
@@ -200,6 +200,30 @@ model/noise_spectrum.toml: $(MODEL_INPUTS) benches/noise_sweep.sp
 	done
 	$(PYTHON) -m lsa10.records noise $(MODEL_RUNS) --corners $(NOISE_CORNERS) --points 10 100 1e3 1e4 1e5 1e6 3e6 1e7 \
 	  -o $@ --plot doc/noise_spectrum.png
+
+# The offset spread of the schematic with the stage-1 pair and mirror as multi-finger devices,
+# against the same schematic with every finger an instance of its own (a copy of the project whose
+# stage-1 netlist is rewritten), and against the extracted amplifier: the dc testbench at tt with
+# 200 fixed-seed mismatch samples each, outside CI (about ten minutes on 8 cores).
+FINGER_RUNS := build/offset-fingers
+FINGER_SAMPLES := 200
+offset-fingers: model/offset_fingers.toml
+
+model/offset_fingers.toml: netlists layout benches/dc.sp lsa10/fingers.py
+	rm -rf $(FINGER_RUNS)
+	mkdir -p $(FINGER_RUNS)/copy/build
+	git ls-files -co --exclude-standard | tar cf - -T - | tar xf - -C $(FINGER_RUNS)/copy
+	cp -r build/netlist build/layout $(FINGER_RUNS)/copy/build/
+	$(PYTHON) -m lsa10.fingers split build/netlist/lsa10_stage1.spice $(FINGER_RUNS)/copy/build/netlist/lsa10_stage1.spice \
+	  --devices XM1 XM2 XM3 XM4
+	signoff sim signoff/lsa10.toml dc --corner tt --samples $(FINGER_SAMPLES) --schematic \
+	  --out $(FINGER_RUNS)/multi > $(FINGER_RUNS)/multi.log 2>&1
+	cd $(FINGER_RUNS)/copy && signoff sim signoff/lsa10.toml dc --corner tt --samples $(FINGER_SAMPLES) --schematic \
+	  --out $(CURDIR)/$(FINGER_RUNS)/split > $(CURDIR)/$(FINGER_RUNS)/split.log 2>&1
+	signoff sim signoff/lsa10.toml dc --corner tt --samples $(FINGER_SAMPLES) \
+	  --out $(FINGER_RUNS)/extracted > $(FINGER_RUNS)/extracted.log 2>&1
+	$(PYTHON) -m lsa10.fingers record --multi-finger $(FINGER_RUNS)/multi --split-finger $(FINGER_RUNS)/split \
+	  --extracted $(FINGER_RUNS)/extracted --samples $(FINGER_SAMPLES) -o $@
 
 # The main job: the sense testbench at the typical corner, its figures and a plot
 SENSE_RUN := build/signoff/lsa10.sim.sense/spec/sense/tt

@@ -488,11 +488,13 @@ left for a later revision.
 Offset spread, schematic against extracted
 ------------------------------------------
 
-The controlled run on the present circuit (dc testbench at tt, 200 fixed-seed mismatch samples
-each, scratch runs, not committed): the schematic amplifier with the pair and mirror as
-multi-finger devices gave an offset sigma of 0.421 mV, the same schematic with every finger of the
-pair and mirror as an instance of its own 0.414 mV, and the extracted amplifier 0.410 mV. Two
-independent 200-sample estimates of a sigma differ by about 7 % in one standard deviation. The
+The controlled run on the present circuit is ``make offset-fingers`` (the dc testbench at tt,
+200 fixed-seed mismatch samples each, recorded in ``model/offset_fingers.toml``): the schematic
+amplifier with the stage-1 pair and mirror as multi-finger devices gave an offset sigma of
+0.421 mV, the same schematic with every finger of the pair and mirror as an instance of its own
+(the stage-1 netlist rewritten by ``lsa10/fingers.py`` in a copy of the project) 0.414 mV, and the
+extracted amplifier 0.410 mV. The standard error of a sigma over 200 samples is 5 %, so two
+independent estimates differ by about 7 % in one standard deviation. The
 finger split moves the schematic's figure by 1.7 %, so per-finger extraction is not what set the
 two apart. The earlier gap (0.467 mV against 0.394 mV on the circuit before the modes, 17 %) does
 not appear on the present circuit; this run does not tell whether it was chance, about 2.4

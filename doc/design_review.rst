@@ -323,8 +323,9 @@ trim DAC and Cm1b's switches as schematics.
      - sizes the trim range
      - A controlled run: 200 samples each of the schematic with multi-finger devices, the
        schematic with every finger of the pair and mirror apart, and the extracted amplifier.
-     - Run once, on scratch copies, not committed: 0.421 mV, 0.414 mV and 0.410 mV. The finger
-       split is not the cause; the earlier gap does not appear on the present circuit. The trim
+     - Run. ``make offset-fingers`` (``model/offset_fingers.toml``): 0.421 mV, 0.414 mV and
+       0.410 mV. The finger split is not the cause; the earlier gap does not appear on the
+       present circuit. The trim
        range, at least 2.96 mV, is above 3 sigma of either figure.
    * - E6
      - The untrimmed offset hardly drifts (σ 0.38 µV/°C), so the trim sets the drift.
