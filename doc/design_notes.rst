@@ -399,9 +399,9 @@ The design target is 40 dB of loop gain at 10 Hz at idle at gain 21, at every co
 and the incremental gain at idle within 1 %. It is missed after three attempts, and stays a miss:
 
 - Attempt 1, adopted: the T-switches above, which gave back the loss to switch leakage. Best
-  figures: 44.9 dB at tt, 36.8 dB at ss_hot and 37.3 dB at ff_hot (loop21, extracted), 33.7 dB at
-  the sf_hot crossing (``make crossings``, schematic amplifier); incremental gain at idle 20.70 V/V
-  at ss_hot (-1.43 %) and 20.58 V/V at sf_hot (-2.0 %).
+  figures: 44.9 dB at tt, 36.8 dB at ss_hot and 37.3 dB at ff_hot (loop21, extracted), 33.7 dB
+  at the sf_hot crossing (``make crossings``, extracted and schematic alike); incremental gain at
+  idle 20.70 V/V at ss_hot (-1.43 %) and 20.58 V/V at sf_hot (-2.0 %).
 - Attempt 2, rejected: stage 2's mirror M8 and M9 at L = 1 µm (W = 18 µm, three fingers). +1.5 dB
   at idle, but the gain-10 phase margin at ff_cold fell from 61.7° to 58.1° on the schematic.
 - Attempt 3, rejected: the output NMOS MN widened to 187.2 µm, to lower its saturation voltage.
@@ -531,6 +531,96 @@ Mode testbench slips
   1 TΩ on every node (``rshunt``) brought it to 3 minutes at tt and 13 minutes at ss_cold, with
   the output moved by under 1 µV. The trim range is read by a bench of its own at +0, +63 and -63
   (17 seconds for the five corners), which the sign-swap fault aims at.
+
+Switch resistances over the corners
+-----------------------------------
+
+The switches testbench (schematic switches, ``make results``) drives ±1 µA through each of
+Cm1b's switches over its node's range (±10 µA through the Kelvin switches over their gain's shunt
+range) and prints the largest resistance of each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cmb (Ω)
+     - cmo (Ω)
+     - cmbp (Ω)
+     - Kelvin, gain 10 (Ω)
+     - Kelvin, gain 21 (Ω)
+   * - tt
+     - 148
+     - 104
+     - 121
+     - 69.7
+     - 65.4
+   * - ss_cold
+     - 1365
+     - 1754
+     - 399
+     - 88.4
+     - 78.4
+   * - ss_hot
+     - 440
+     - 220
+     - 224
+     - 108.5
+     - 99.4
+   * - ff_cold
+     - 69.7
+     - 49.6
+     - 78.0
+     - 54.2
+     - 51.9
+   * - ff_hot
+     - 74.3
+     - 38.5
+     - 89.4
+     - 74.0
+     - 71.5
+
+Against 3 kΩ for cb's switches and 200 Ω for the Kelvin taps, the worst are cmo at ss_cold
+(1754 Ω, where its NMOS and PMOS both have little overdrive in the middle of out's range) and the
+gain-10 Kelvin switch at ss_hot (108.5 Ω).
+
+Design targets at gain 21
+-------------------------
+
+The worst over the five corners (``make results``, extracted amplifier, loop21 and ac21 at idle
+and 28.6 mV, loop21 also in the pre-charge state) and over the nine crossings (``make
+crossings``, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Corners, worst
+     - Crossings, worst
+     - Met
+   * - phase margin at least 55°
+     - 55.26°, ff_cold 28.6 mV, pre-charge
+     - 56.05°, ss_cold_bcs
+     - yes
+   * - gain margin at least 12 dB
+     - 15.54 dB, ff_cold 28.6 mV
+     - 15.57 dB, ss_cold_bcs
+     - yes
+   * - loop gain at 10 Hz at idle at least 40 dB
+     - 36.8 dB, ss_hot
+     - 33.7 dB, sf_hot
+     - no (see "Gain 21 at idle")
+   * - incremental gain at idle within 1 % of 21
+     - 20.70 V/V (-1.43 %), ss_hot
+     - 20.58 V/V (-2.0 %), sf_hot
+     - no (see "Gain 21 at idle")
+   * - closed-loop bandwidth at least 1.5 MHz (a row)
+     - 1.638 MHz, ss_hot idle
+     - 1.642 MHz, sf_hot idle
+     - yes
+   * - power at most 0.4 mW at tt
+     - 0.243 mW
+     - not run
+     - yes
 
 lsa10_ctrl synthesis
 --------------------

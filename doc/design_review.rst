@@ -302,8 +302,9 @@ trim DAC and Cm1b's switches as schematics.
        (up to 9.6 µs to 0.6 mV after a change of code, design notes), so a trim load, and a
        wake-up at a nonzero code, wait TRIM_SETTLE_CYCLES (600, 30 µs).
      - Covered. mode: |out - final| 2 µs after the last step at most 0.081 mV (ss_hot); wake:
-       2.56 µs at ss_hot; cosim, with trim loads of +63 and then -0: see the ready_error row of
-       the results table; all against 0.6 mV and 5 µs.
+       2.56 µs at ss_hot; cosim: at most 0.21 mV at a rising edge of ready (ff_hot, after the
+       wake-up), and at most 0.026 mV after the trim loads of +63 and then -0 (ss_hot); all
+       against 0.6 mV and 5 µs.
    * - E3
      - n1 carries 5.7 pF, so Cm1 is 3.6 pF, and halving it for gain 21 is not free.
      - constrains M2
@@ -368,8 +369,8 @@ Findings of the review of the plan for the modes
      - While Cm1b is out of the loop, cmo (a transmission gate) holds cb on out; the replica
        pre-charge comes only just before cb rejoins n1.
      - Covered. mode: changes at 20 mV and from 50 mV with the falling edge after it, at most
-       0.081 mV from final (ss_hot); cosim: the change back to gain 10 from 50 mV, at most 0.21 mV
-       at ready (ff_hot).
+       0.081 mV from final (ss_hot); cosim: the change back to gain 10 from 50 mV, at most 0.163 mV
+       at ready (ss_hot).
    * - M4
      - An ungated controller draws about 17 µA in standby against a 0.1 µA row.
      - the standby row cannot be met as written
