@@ -3,10 +3,9 @@
 
 import argparse
 import math
-import os
 import sys
 
-from lsa10.measure import MeasureError
+from lsa10.measure import MeasureError, _format, _resolve
 
 HEADER = ("sign", "magnitude", "offset_mv")
 FULL_SCALE = 63
@@ -109,12 +108,6 @@ def figures(table):
     ] + ends[1:]
 
 
-def _format(value):
-    if isinstance(value, int):
-        return str(value)
-    return f"{value:.6g}"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lsa10.trim", description=__doc__)
     parser.add_argument("table", help="the bench's table, relative to $SIGNOFF_DIR if set")
@@ -122,9 +115,7 @@ def main(argv=None):
                         help="the table holds +0, +63 and -63 only; print the range and those offsets")
     args = parser.parse_args(argv)
 
-    path = args.table
-    if not os.path.isabs(path):
-        path = os.path.join(os.environ.get("SIGNOFF_DIR") or ".", path)
+    path = _resolve(args.table, None)
     try:
         if args.ends:
             lines = end_figures(read_table(path, ENDS))
