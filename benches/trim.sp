@@ -6,16 +6,20 @@
 vsup vsupply 0 {vdd}
 iload 0 sensep dc 0
 
-* Mode controls at gain 10 with en high. The trim bits follow a swept code voltage, so that one
-* dc sweep steps through every code from the solution of the one before; a fresh operating point
-* for each code took minutes, because the off units' stacks float.
+* Mode controls at gain 10 with en high. The trim bits follow a swept index, so that one dc sweep
+* steps through every code from the solution of the one before; a fresh operating point for each
+* code took minutes, because the off units' stacks float. The index runs the signed code from -63
+* through -0 and +0 to +63 (raw codes 127 down to 64, then 0 up to 63), so that no step turns
+* every unit off at once: after such a step (+63 to -0) the schematic at ss_cold came out 89 uV
+* off at the input, a solution that depended on the code before.
 ven en 0 {vdd}
 vtap21 tap21 0 0
 vtap10 tap10 0 {vdd}
 vcmb cmb 0 {vdd}
 vcmo cmo 0 0
 vcmbp cmbp 0 0
-vcode code 0 0
+vindex index 0 0
+bcode code 0 v = v(index) < 63.5 ? 127 - v(index) : v(index) - 64
 btrim6 trim6 0 v = {vdd}*(floor(v(code)/64 + 1e-6) - 2*floor(v(code)/128 + 1e-6))
 btrim5 trim5 0 v = {vdd}*(floor(v(code)/32 + 1e-6) - 2*floor(v(code)/64 + 1e-6))
 btrim4 trim4 0 v = {vdd}*(floor(v(code)/16 + 1e-6) - 2*floor(v(code)/32 + 1e-6))
@@ -31,28 +35,30 @@ xdut sensep 0 vref ibias out vdd 0 en tap21 tap10 cmb cmo cmbp trim6 trim5 trim4
 * At reltol 1e-4 a few codes came out up to 5 uV off at the input.
 * The off units' sources float on leakage, and each code change fell back to gmin stepping that
 * took up to half a minute; 1 Tohm from every node to ground (1 pA at 1 V, against an LSB of
-* nanoamperes) lets Newton start from the code before. It moved out by under 1 uV at tt, a tenth of that at the input.
+* nanoamperes) lets Newton start from the code before. It moved out by under 1 uV at tt, a tenth
+* of that at the input.
 option reltol=1e-6 rshunt=1e12
 
-* the raw code, sign in bit 6, at 5 mV and 60 mV (0.25 A and 3 A)
-dc vcode 0 127 1 iload 0.25 3 2.75
+* every signed code at 5 mV and 60 mV (0.25 A and 3 A)
+dc vindex 0 127 1 iload 0.25 3 2.75
 let low_out = v(out)[0,127]
 let high_out = v(out)[128,255]
 let low_in = v(sensep)[0,127]
 let high_in = v(sensep)[128,255]
 let reference = v(vref)[0,127]
+let codes = v(code)[0,127]
 let slope = (high_out - low_out)/(high_in - low_in)
 let offset = (low_out - slope*low_in - reference)/slope*1e3
 
 * offset from the line through both points, referred to the input
 echo "sign magnitude offset_mv" > trim.txt
-let code = 0
-while code < 128
-  let sign = floor(code/64)
-  let magnitude = code - 64*sign
-  let value = offset[code]
+let point = 0
+while point < 128
+  let sign = floor(codes[point]/64 + 1e-6)
+  let magnitude = floor(codes[point] + 1e-6) - 64*sign
+  let value = offset[point]
   echo "$&sign $&magnitude $&value" >> trim.txt
-  let code = code + 1
+  let point = point + 1
 end
 .endc
 .end

@@ -31,16 +31,25 @@ xdut sensep 0 vref ibias out vdd 0 en tap21 tap10 cmb cmo cmbp trim6 trim5 trim4
 * lets each code start from the one before.
 option reltol=1e-6 rshunt=1e12
 
-* codes +0, +63 and -63 at 5 mV and 60 mV (0.25 A and 3 A)
-dc vindex 0 2 1 iload 0.25 3 2.75
-let low_out = v(out)[0,2]
-let high_out = v(out)[3,5]
-let low_in = v(sensep)[0,2]
-let high_in = v(sensep)[3,5]
-let reference = v(vref)[0,2]
+* codes +0, +63 and -63 at 5 mV, then again at 60 mV (0.25 A and 3 A). Two sweeps, each from
+* its own operating point at +0, so that no step turns every unit off at once (see the trim bench).
+alter iload dc = 0.25
+dc vindex 0 2 1
+set first = $curplot
+let low_out = v(out)
+let low_in = v(sensep)
+let reference = v(vref)
+let codes = v(code)
+alter iload dc = 3
+dc vindex 0 2 1
+let high_out = v(out)
+let high_in = v(sensep)
+let low_out = {$first}.low_out
+let low_in = {$first}.low_in
+let reference = {$first}.reference
+let codes = {$first}.codes
 let slope = (high_out - low_out)/(high_in - low_in)
 let offset = (low_out - slope*low_in - reference)/slope*1e3
-let codes = v(code)[0,2]
 
 * offset from the line through both points, referred to the input
 echo "sign magnitude offset_mv" > trim_ends.txt

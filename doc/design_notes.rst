@@ -531,6 +531,13 @@ Mode testbench slips
   1 TΩ on every node (``rshunt``) brought it to 3 minutes at tt and 13 minutes at ss_cold, with
   the output moved by under 1 µV. The trim range is read by a bench of its own at +0, +63 and -63
   (17 seconds for the five corners), which the sign-swap fault aims at.
+- The sweep first ran the raw code from 0 to 127, so that one step went from +63 to -0 and
+  turned every unit off at once. In the schematic run at ss_cold of ``make results`` -0 came out
+  89 µV from +0 at the input, a step against the direction; the same code reached from -1, or
+  from +0, came within 0.1 µV of +0, and from +63 in a shorter sweep (+60 to -4) within 3 µV. The solution after that
+  step depended on the code before it, and the run did not show which node carried the
+  difference. The sweep now runs the signed code from -63 to +63, and the range bench sweeps each
+  load from its own operating point, so that no step turns every unit off.
 
 Switch resistances over the corners
 -----------------------------------
