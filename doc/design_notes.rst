@@ -368,8 +368,8 @@ Cm1a and Cm1b
 ``make sizing`` splits the gain-10 Cm1 (3.6 pF) into Cm1a, which stays in lsa10_amp, and Cm1b
 on the numerical loop at β = 1/22, for the gain-21 bandwidth first and the margins second
 (``sizing/nmcf_split.toml``). The worst figures over the five corners from loop21 and ac21 on the
-extracted amplifier, for three values of Cm1a, run before the last widening of Cm1b's switches
-(which moved the chosen line to 55.26° and 1.638 MHz):
+extracted amplifier, for three values of Cm1a, from runs of an earlier state of the circuit (the
+chosen line now gives 55.26° and 1.638 MHz):
 
 .. list-table::
    :header-rows: 1
@@ -388,9 +388,10 @@ extracted amplifier, for three values of Cm1a, run before the last widening of C
      - 1.603 MHz
 
 1.85 pF is the smallest of the three that keeps the 55° target at gain 21, and Cm1b = 1.75 pF
-makes up the gain-10 Cm1. ``make sizing`` takes the largest Cm1a whose numerical loop at tt keeps a
-closed-loop bandwidth target at β = 1/22; the target, 2.55 MHz, is the one that lands on 1.85 pF
-(the model gives 2.563 MHz and 62.5° there). Each 0.05 pF more costs about 0.03 MHz of the gain-21 bandwidth.
+makes up the gain-10 Cm1. Each 0.05 pF more costs about 0.03 MHz of the gain-21 bandwidth.
+``make sizing`` takes the largest Cm1a whose numerical loop at tt keeps a closed-loop bandwidth
+target at β = 1/22; the target, 2.55 MHz, is the one that lands on 1.85 pF (the model gives
+2.563 MHz and 62.5° there).
 
 Gain 21 at idle: loop gain under 40 dB
 --------------------------------------
