@@ -92,9 +92,9 @@ The table below is written by `make results` from the `spec/values.csv` files of
 | phase_margin21 (targets) | gain 21 and pre-charge, idle and 28.6 mV, every corner | at least 50 deg | 56.98 (ff_cold) | 55.26 (ff_cold) | 66.32 / 58.24 / 66.05 / 57.83 | yes |
 | gain_margin21 (targets) | gain 21 and pre-charge, idle and 28.6 mV, every corner | at least 10 dB | 16.43 (ff_cold) | 15.54 (ff_cold) | 18.64 / 16.92 / 18.73 / 16.99 | yes |
 | settling21 (targets) | gain 21, 0.6 V step, both edges, every corner | at most 1.5 us | 0.7532 (ff_hot) | 0.7867 (ff_hot) | 0.653 / 0.6044 | yes |
-| trim_range (targets) | smaller of the two signs, input-referred, every corner | at least 2 mV | 2.957 (ff_cold) | not run | not run | schematic only |
-| trim_step (targets) | largest step of the signed code, every corner | at most 0.1 mV | 0.07404 (ss_hot) | not run | not run | schematic only |
-| trim_nonmono (targets) | steps against the code's direction, every corner | at most 0 | 0 (tt) | not run | not run | schematic only |
+| trim_range (targets) | smaller of the two signs, input-referred, every corner | at least 2 mV | 2.957 (ff_cold) | 2.957 (ff_cold) | 3.596 | yes |
+| trim_step (targets) | largest step of the signed code, every corner | at most 0.1 mV | 0.0741 (ss_hot) | 0.07409 (ss_hot) | 0.05887 | yes |
+| trim_nonmono (targets) | steps against the code's direction, every corner | at most 0 | 0 (tt) | 0 (tt) | 0 | yes |
 | cb_switches (targets) | cmb, cmo and cmbp over n1's and out's range, every corner | at most 3000 Ohm | 1754 (ss_cold) | 1754 (ss_cold) | 148.4 / 104.1 / 121.3 | yes |
 | kelvin_switches (targets) | the four taps over their gain's shunt range, every corner | at most 200 Ohm | 108.5 (ss_hot) | 108.5 (ss_hot) | 69.65 / 65.42 | yes |
 | standby_typical (targets) | en low, the front end's own current, typical | at most 0.1 uA | 0.01231 (tt) | 0.01176 (tt) | 0.01176 | yes |
@@ -102,8 +102,8 @@ The table below is written by `make results` from the `spec/values.csv` files of
 | standby_out (targets) | en low, every corner | at most 1 mV | 0.2769 (ff_hot) | 0.2761 (ff_hot) | 0.0001429 | yes |
 | wake (targets) | en rising, idle and 60 mV, every corner | at most 5 us | 2.509 (ss_hot) | 2.558 (ss_hot) | 1.062 / 1.693 | yes |
 | mode_change (targets) | gain changes at 20 mV and from 50 mV, every corner | at most 0.6 mV | 0.07187 (ss_hot) | 0.08132 (ss_hot) | 9.42e-06 / 0.001459 / 7.555e-05 / 0.0005996 / 3.423e-05 | yes |
-| ready_error (targets) | lsa10_ctrl through d_cosim, each rising edge of ready, every corner | at most 0.6 mV | 0.2103 (ff_hot) | 0.2105 (ff_hot) | 0.02246 / 0.01492 / 0.004571 / 0.001567 | yes |
-| cosim_failures (targets) | lsa10_ctrl through d_cosim, every corner | at most 0 | 1 (tt) | 1 (tt) | 1 | no |
+| ready_error (targets) | lsa10_ctrl through d_cosim, each rising edge of ready, every corner | at most 0.6 mV | 0.2103 (ff_hot) | 0.2105 (ff_hot) | 0.02246 / 0.01492 / 0.004571 / 1.554e-05 / 0.0157 | yes |
+| cosim_failures (targets) | lsa10_ctrl through d_cosim, every corner | at most 0 | 0 (tt) | 0 (tt) | 0 | yes |
 | ctrl_failures (targets) | lsa10_ctrl's testbench in Icarus | at most 0 | 0 (tt) | 0 (tt) | 0 | yes |
 <!-- end of results -->
 
