@@ -208,7 +208,7 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
      - Run
    * - Gain
      - 5 mV to 60 mV slope, every corner
-     - 9.9927
+     - 9.9928
      - 9.9955
      - 9.9968
      - V/V
@@ -216,40 +216,40 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
      - signoff run, make results
    * - Gain error
      - against 10 V/V, every corner
-     - -0.0729
-     - -0.0453
-     - -0.0325
+     - -0.0719
+     - -0.0451
+     - -0.0324
      - %
      - extracted
      - signoff run, make results
    * - Gain drift
      - ss and ff pairs, -40 °C to 125 °C
-     - -1.86
+     - -1.8
      -
-     - -1.81
+     - -0.491
      - ppm/°C
      - extracted
      - signoff run, make results
    * - Offset
      - input-referred, every corner
-     - -0.0401
-     - -0.021
-     - -0.0123
+     - -0.0551
+     - -0.0216
+     - -0.0124
      - mV
      - extracted
      - signoff run, make results
    * - Offset drift
      - ss and ff pairs, -40 °C to 125 °C
-     - -0.146
+     - -0.216
      -
-     - -0.13
+     - -0.195
      - µV/°C
      - extracted
      - signoff run, make results
    * - Offset sigma
      - 40 transistor samples at tt
      -
-     - 0.345
+     - 0.505
      -
      - mV
      - extracted
@@ -257,7 +257,7 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
    * - Offset sigma
      - 40 transistor samples at tt
      -
-     - 0.532
+     - 0.379
      -
      - mV
      - schematic
@@ -273,7 +273,7 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
    * - Gain sigma
      - 40 transistor samples at tt
      -
-     - 0.018
+     - 0.0175
      -
      - V/V
      - extracted
@@ -305,22 +305,22 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
    * - Bandwidth, idle
      - -3 dB, 5 pF load, every corner
      - 2.42
-     - 3.82
-     - 5.73
+     - 3.83
+     - 5.72
      - MHz
      - extracted
      - signoff run, make results
    * - Bandwidth, 60 mV
      - -3 dB, 5 pF load, every corner
-     - 3.35
-     - 4.76
-     - 6.48
+     - 3.34
+     - 4.75
+     - 6.44
      - MHz
      - extracted
      - signoff run, make results
    * - Bandwidth, idle
      - -3 dB, 5 pF load, every corner
-     - 2.46
+     - 2.47
      - 3.84
      - 5.71
      - MHz
@@ -330,78 +330,78 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
      - -3 dB, 5 pF load, every corner
      - 3.33
      - 4.7
-     - 6.4
+     - 6.38
      - MHz
      - model
      - model bench in signoff run, make results
    * - Phase margin, idle
      - every corner
-     - 60.2
-     - 63.8
-     - 66.7
+     - 59.4
+     - 63.1
+     - 66.1
      - deg
      - extracted
      - signoff run, make results
    * - Phase margin, 60 mV
      - every corner
-     - 57
-     - 60.1
-     - 62.6
+     - 56.1
+     - 59.4
+     - 61.9
      - deg
      - extracted
      - signoff run, make results
    * - Gain margin, idle
      - every corner
-     - 12.7
-     - 14.4
-     - 15.8
+     - 12.6
+     - 14.2
+     - 15.7
      - dB
      - extracted
      - signoff run, make results
    * - Gain margin, 60 mV
      - every corner
-     - 12.3
-     - 13.4
-     - 14.3
+     - 12.1
+     - 13.2
+     - 14.2
      - dB
      - extracted
      - signoff run, make results
    * - Settling, rising
      - 0.6 V output step to ±0.6 mV, every corner
-     - 0.418
-     - 0.505
-     - 0.534
+     - 0.442
+     - 0.528
+     - 0.598
      - µs
      - extracted
      - signoff run, make results
    * - Settling, falling
      - 0.6 V output step to ±0.6 mV, every corner
-     - 0.437
-     - 0.478
-     - 0.605
+     - 0.443
+     - 0.485
+     - 0.628
      - µs
      - extracted
      - signoff run, make results
    * - Overload recovery from vdd
      - back to 30 mV after 5 µs clipped, to ±0.6 mV, every corner
-     - 0.471
-     - 0.644
-     - 0.657
+     - 0.478
+     - 1.13
+     - 2.4
      - µs
      - extracted
      - signoff sim datasheet/lsa10.toml, make datasheet
    * - Overload recovery from ground
      - back to 30 mV after 5 µs clipped, to ±0.6 mV, every corner
-     - 0.509
-     - 0.601
-     - 0.621
+     - 0.532
+     - 0.636
+     - 0.669
      - µs
      - extracted
      - signoff sim datasheet/lsa10.toml, make datasheet
    * - Supply current
      - idle, tt, bench bias current included
      -
-     - 199
+     - 202
      -
      - µA
      - extracted
@@ -409,32 +409,32 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
    * - Power
      - idle, tt, bench bias current included
      -
-     - 0.239
+     - 0.243
      -
      - mW
      - extracted
      - signoff run, make results
    * - PSRR
      - 100 kHz, input-referred, every corner
-     - 64.8
-     - 69.5
-     - 72.9
+     - 65.2
+     - 70.4
+     - 74
      - dB
      - extracted
      - signoff run, make results
    * - Input noise
      - 100 kHz, network included, every corner
      - 16.6
-     - 19.9
-     - 24.4
+     - 20
+     - 24.6
      - nV/√Hz
      - extracted
      - signoff run, make results
    * - Input noise
      - 100 kHz, network included, every corner
-     - 16.6
-     - 19.9
-     - 24.6
+     - 16.7
+     - 20
+     - 24.8
      - nV/√Hz
      - model
      - model bench in signoff run, make results
@@ -444,11 +444,13 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
 
 .. end of electrical characteristics
 
-The offset sigma of the schematic is clearly larger than that of the extracted amplifier, and we
-do not know why. Magic extracts every finger as a device of its own, but a two-device run with the
-kit's mismatch gives the split fingers the larger spread, not the smaller (see the design notes).
-The extracted figure is the one that is signed off, and we quote the schematic one beside it as
-the larger of the two.
+The offset sigma over 40 samples is known to about ±11 % (one standard error), and the schematic
+and the extracted amplifier draw different samples, because Magic extracts every finger as a
+device of its own. The extracted figure is the one that is signed off, and we quote the schematic
+one beside it. Over 200 samples each (``make offset-fingers``, ``model/offset_fingers.toml``) the
+schematic gives 0.421 mV, the schematic with every finger of the stage-1 pair and mirror as an
+instance of its own 0.414 mV and the extracted amplifier 0.410 mV, the same within that
+sampling error (see the design notes).
 
 Total error
 -----------
@@ -476,32 +478,32 @@ The last two columns are the lowest nominal error less 3 sigma and the highest p
      - With 3 sigma, min (%)
      - With 3 sigma, max (%)
    * - 5
-     - -0.733
-     - -0.431
-     - -0.267
+     - -1.07
+     - -0.444
+     - -0.268
      - 23.9
-     - -24.6
+     - -24.9
      - 23.6
    * - 10
-     - -0.455
-     - -0.248
+     - -0.596
+     - -0.254
      - -0.159
      - 11.9
-     - -12.4
+     - -12.5
      - 11.8
    * - 30
-     - -0.199
-     - -0.116
+     - -0.223
+     - -0.118
      - -0.0839
      - 4.01
-     - -4.21
+     - -4.24
      - 3.93
    * - 60
-     - -0.128
-     - -0.0801
-     - -0.0591
+     - -0.145
+     - -0.0811
+     - -0.0631
      - 2.06
-     - -2.19
+     - -2.21
      - 2
 
 Nominal errors are from the dc testbench at every corner (extracted, signoff run, make results), with the gain sigma 0.018 V/V and the offset sigma 0.398 mV. The sigma is the model's, from 1000 samples at tt (make spread), which agrees with the 40 transistor samples.
@@ -536,6 +538,131 @@ circuits as the table above; the trim DAC and Cm1b's switches are schematics, as
 and the bias.
 
 .. modes: written by make datasheet, do not edit by hand
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 8 8 8 9 20
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - Gain, gain 21
+     - 2.5 mV to 28.6 mV slope, every corner
+     - 20.966
+     - 20.979
+     - 20.985
+     - V/V
+     - extracted
+     - signoff run, make results
+   * - Closed-loop bandwidth, gain 21
+     - 5 pF load, idle and 28.6 mV, every corner
+     - 1.64
+     - 2.69 / 3.71
+     - 5.02
+     - MHz
+     - extracted
+     - signoff run, make results
+   * - Phase margin, gain 21
+     - idle and 28.6 mV, gain 21 and pre-charge, every corner
+     - 55.3
+     - 66.3 / 58.2 / 66 / 57.8
+     - 70
+     - °
+     - extracted
+     - signoff run, make results
+   * - Gain margin, gain 21
+     - idle and 28.6 mV, gain 21 and pre-charge, every corner
+     - 15.5
+     - 18.6 / 16.9 / 18.7 / 17
+     - 20.5
+     - dB
+     - extracted
+     - signoff run, make results
+   * - Settling time, gain 21
+     - 0.6 V step to 0.1 %, both edges, every corner
+     - 0.478
+     - 0.653 / 0.604
+     - 0.787
+     - µs
+     - extracted
+     - signoff run, make results
+   * - Standby supply current
+     - en low, the front end's own current, every corner
+     - 0.000829
+     - 0.0118
+     - 1.05
+     - µA
+     - extracted
+     - signoff run, make results
+   * - Output in standby
+     - en low, every corner
+     - 0.000143
+     - 0.000143
+     - 0.276
+     - mV
+     - extracted
+     - signoff run, make results
+   * - Wake-up time
+     - en rising to 0.1 %, code +0, idle and 60 mV, every corner
+     - 0.622
+     - 1.06 / 1.69
+     - 2.56
+     - µs
+     - extracted
+     - signoff run, make results
+   * - Output error after a gain change
+     - 2 µs after the last step, at 20 mV and from 50 mV, every corner
+     - 3.21e-06
+     - 9.42e-06 / 0.00146 / 7.56e-05 / 0.0006 / 3.42e-05
+     - 0.0813
+     - mV
+     - extracted
+     - signoff run, make results
+   * - Output error at ready
+     - |out - final| at each rise of ready, lsa10_ctrl driving, every corner
+     - 2.03e-06
+     - 0.0225 / 0.0149 / 0.00457 / 1.55e-05 / 0.0157
+     - 0.211
+     - mV
+     - extracted
+     - signoff run, make results
+   * - Trim range
+     - +63 and -63 from +0, the smaller, input-referred, every corner
+     - 2.96
+     - 3.6
+     - 4.55
+     - mV
+     - extracted
+     - signoff run, make results
+   * - Trim step
+     - largest between adjacent signed codes, input-referred, every corner
+     - 0.0488
+     - 0.0589
+     - 0.0741
+     - mV
+     - extracted
+     - signoff run, make results
+   * - Cm1b switch resistance
+     - cmb, cmo and cmbp over their voltage range, every corner
+     - 38.5
+     - 148 / 104 / 121
+     - 1.75e+03
+     - Ω
+     - extracted
+     - signoff run, make results
+   * - Kelvin switch resistance
+     - the four taps over their gain's shunt range, every corner
+     - 51.9
+     - 69.7 / 65.4
+     - 108
+     - Ω
+     - extracted
+     - signoff run, make results
 
 .. end of modes
 
@@ -597,7 +724,7 @@ it.
 **Overload.** A shunt voltage that would take out past a rail, above about (vdd - 0.1 V) / 10
 or below -10 mV, saturates the amplifier. Once the input is back in range, out is accurate again
 after the overload recovery time in the table. On the way back the saturated Miller capacitors
-make out overshoot its final value by up to about 0.25 V, and after clipping at ground out first
+make out overshoot its final value by up to about 0.27 V, and after clipping at ground out first
 dips up to about 0.12 V below ground (overload testbench, ``make datasheet``). The ADC input must
 tolerate that, and readings taken within the recovery time after a current transient beyond the
 range must be discarded.

@@ -6,6 +6,8 @@ are from the schematic at the typical corner unless a note says otherwise. They 
 ``signoff sim`` runs of the testbench named, or from the sizing operating point (``make sizing``).
 The notes up to "Testbench slips" belong to the first cut. The later ones belong to the re-sizing
 for the corners and to the drawn amplifier, and those that quote the first cut's figures say so.
+The notes from "Modes on transistors" on belong to the second gain, the trim, the power-down and
+lsa10_ctrl; the notes before them give the figures of the circuit before the modes.
 
 Stage-2 tail bias left floating
 -------------------------------
