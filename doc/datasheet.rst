@@ -265,7 +265,7 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
    * - Offset sigma
      - 1000 model samples at tt
      -
-     - 0.398
+     - 0.48
      -
      - mV
      - model
@@ -281,7 +281,7 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
    * - Gain sigma
      - 1000 model samples at tt
      -
-     - 0.018
+     - 0.0175
      -
      - V/V
      - model
@@ -289,7 +289,7 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
    * - Input resistance at sensep
      - R1 + R2 of the network at tt
      -
-     - 54.4
+     - 55.5
      -
      - kΩ
      - model
@@ -481,32 +481,32 @@ The last two columns are the lowest nominal error less 3 sigma and the highest p
      - -1.07
      - -0.444
      - -0.268
-     - 23.9
-     - -24.9
-     - 23.6
+     - 28.8
+     - -29.9
+     - 28.5
    * - 10
      - -0.596
      - -0.254
      - -0.159
-     - 11.9
-     - -12.5
-     - 11.8
+     - 14.4
+     - -15
+     - 14.2
    * - 30
      - -0.223
      - -0.118
      - -0.0839
-     - 4.01
-     - -4.24
-     - 3.93
+     - 4.83
+     - -5.05
+     - 4.74
    * - 60
      - -0.145
      - -0.0811
      - -0.0631
-     - 2.06
-     - -2.21
-     - 2
+     - 2.46
+     - -2.6
+     - 2.39
 
-Nominal errors are from the dc testbench at every corner (extracted, signoff run, make results), with the gain sigma 0.018 V/V and the offset sigma 0.398 mV. The sigma is the model's, from 1000 samples at tt (make spread), which agrees with the 40 transistor samples.
+Nominal errors are from the dc testbench at every corner (extracted, signoff run, make results), with the gain sigma 0.0175 V/V and the offset sigma 0.48 mV. The sigma is the model's, from 1000 samples at tt (make spread), which agrees with the 40 transistor samples.
 
 .. end of total error
 

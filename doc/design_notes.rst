@@ -228,17 +228,29 @@ mirror is off and the sources carry the pair's own currents, and at the mirror's
 they carry the pair's less the mirror's, so each sample gives the pair's and the mirror's gate
 mismatch apart. The model's amplifier offset is then dv_pair + (gm_mirror/gm1) dv_mirror plus a
 small share of the later stages (the rest of the closed amplifier's offset, 0.05 mV sigma at tt).
-At tt the pair gives 0.185 mV of sigma and the mirror 0.294 mV through gm_mirror/gm1 = 1.00, so the
-mirror, not the pair, sets most of the offset. Every deck places the blocks in the same order as
-the dc testbench, so sample k draws the same device mismatch in all of them, and sample by sample
-the model's equations give the transistors' offset to 2 µV rms.
+At tt the pair gave 0.185 mV of sigma and the mirror 0.294 mV through gm_mirror/gm1 = 1.00 on the
+circuit before the modes (0.295 mV and 0.302 mV on the present one, whose samples draw other
+mismatch), so the mirror sets at least half of the offset. Every deck places the blocks in the
+same order as the dc testbench, so sample k draws the same device mismatch in all of them, and
+sample by sample the model's equations give the transistors' offset to 2 µV rms at tt (6 µV or
+better at every corner on the present circuit).
 
 ``make spread`` draws the pair, the mirror, the later stages and the network apart, as devices
-whose errors do not track. Its 1000 samples give an offset sigma 7 % to 15 % above the 40
-transistor samples of the dc testbench on the extracted amplifier at the five corners (0.398 mV against 0.345 mV at tt), inside twice the 11 %
-uncertainty of a 40-sample sigma. The 40 block samples have the pair and the mirror anti-correlated
-by chance (-0.19 at tt), and because every corner uses the same seeds the model reads high at each
-of them. The gain sigma agrees within 5 % at every corner, since the network's ratio sets it.
+whose errors do not track. On the circuit before the modes its 1000 samples gave an offset sigma
+7 % to 15 % above the 40 transistor samples of the dc testbench on the extracted amplifier at the
+five corners (0.398 mV against 0.345 mV at tt), inside twice the 11 % uncertainty of a 40-sample
+sigma, because the 40 block samples had the pair and the mirror anti-correlated by chance (-0.19
+at tt). The present circuit has more devices, so the same seeds draw other mismatch: the model now
+lies 5 % to 11 % below the transistors (0.480 mV against 0.505 mV at tt), with the pair's and the
+mirror's shares correlated +0.14 at tt. The gain sigma agrees within 5 % at every corner, since
+the network's ratio sets it.
+
+With the trim DAC and Cm1b's switches first in the stage-1 block run, the model read 1.61 times
+the transistors' offset sigma at ff_hot. That run holds n1 at 0 V to measure the pair alone, far from
+where the off switches of Cm1b's cell and of the trim DAC sit in use; at ff_hot their leakage
+carried about 1 µA into n1 (pair_delta_na near +1000 nA in every sample, against -440 nA to
++40 nA at tt), and the split took it for pair mismatch of one sign and mirror mismatch of the
+other. The stage-1 run now holds the bias and the amplifier alone, and ff_hot agrees (0.90).
 
 Design targets for the corners
 ------------------------------

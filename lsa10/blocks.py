@@ -132,11 +132,11 @@ def mismatch_deck():
 # Stage 1 alone: n1 and n1d held by sources, both inputs at the common mode of the middle of the
 # fit. With both nodes at 0 V the mirror is off and the sources carry the pair's own currents; at
 # the mirror's operating voltage they carry the pair's less the mirror's. xbias and xamp come first
-# in the same order as in the other decks, so the sample draws the same mismatch for them.
+# in the same order as in the other decks, so the sample draws the same mismatch for them. The trim
+# DAC and Cm1b's switches are left out: with n1 held at 0 V, far from where it sits in use, their
+# off switches leaked about 1 uA into n1 at ff_hot, which the split read as pair mismatch.
 STAGE1_BODY = FIXTURE + """xbias ibias vbp vbn vdd 0 en lsa10_bias
 xamp inp inn out vbp vbn vdd 0 n1 n1d en lsa10_amp
-xtrim n1 n1d vbn vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10_trim
-xcmsw n1 out vbp cmb cmo cmbp vdd 0 lsa10_cmsw
 vcm inp 0 dc {common}
 vinn inn inp 0
 rout out vmid 1meg

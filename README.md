@@ -123,7 +123,7 @@ The records too long for CI are make targets whose results are committed, misses
 | `make spread` | `model/spread.toml`, `doc/spread_histograms.png` | 1000 model samples of gain and offset at each corner against 40 transistor samples of the dc testbench |
 | `make noise-spectrum` | `model/noise_spectrum.toml`, `doc/noise_spectrum.png` | the model's input noise from 10 Hz to 10 MHz against a transistor .noise sweep, at tt and ss_hot |
 
-In the committed records, all on the extracted amplifier, the model's offset sigma (`make spread`) lies 7 % to 15 % above the transistors' at the five corners (0.398 mV against 0.345 mV at tt), within the uncertainty of a 40-sample sigma, its gain sigma within 5 %, and its input noise (`make noise-spectrum`) within 4 % of the transistors' .noise from 10 Hz to 10 MHz at tt and ss_hot. The model draws the pair, the mirror and the later stages apart, while the 40 block samples that set their spreads happen to have the pair and the mirror slightly anti-correlated, which is why the model reads high. The block mismatch runs and the dc testbench draw the same device mismatch in sample k, and sample by sample the model's equations give the transistors' offset to 2 µV rms (`model/spread.toml` says so in each corner's agreement).
+In the committed records, all on the extracted amplifier, the model's offset sigma (`make spread`) lies 5 % to 11 % below the transistors' at the five corners (0.480 mV against 0.505 mV at tt), within the uncertainty of a 40-sample sigma, its gain sigma within 5 %, and its input noise (`make noise-spectrum`) within 4 % of the transistors' .noise from 10 Hz to 10 MHz at tt and ss_hot. The model draws the pair, the mirror and the later stages apart, while the 40 block samples that set their spreads happen to have the pair's and the mirror's shares slightly correlated (+0.14 at tt), which is why the model reads low. The block mismatch runs and the dc testbench draw the same device mismatch in sample k, and sample by sample the model's equations give the transistors' offset to 6 µV rms or better at every corner (1.7 µV at tt) (`model/spread.toml` says so in each corner's agreement).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), follows the model and the runs.
 
