@@ -438,7 +438,7 @@ and three attempts did not win it back:
 
 - phase margin at ff_cold, 60 mV: 56.1° against 57.0° (extracted);
 - gain margin there: 12.10 dB against 12.30 dB;
-- noise at ss_hot: 24.58 nV/√Hz against 24.44 (the limit is 25), with the Kelvin switches and the
+- noise at ss_hot: 24.59 nV/√Hz against 24.44 (the limit is 25), with the Kelvin switches and the
   trim DAC in the noise run.
 
 Attempts: (1) cmo's transmission gate narrowed to 10 µm and 20 µm (NMOS and PMOS): +0.07° of

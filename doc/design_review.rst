@@ -316,7 +316,7 @@ trim DAC and Cm1b's switches as schematics.
      - design target missed (rows met)
      - Three attempts (a narrower cmo, wider Kelvin switches, Cm1b at 1.9 pF) each cost another
        row and were rejected; the design notes give them.
-     - Run, target missed. loop: 56.1° and 12.10 dB at ff_cold; noise: 24.58 nV/√Hz at ss_hot,
+     - Run, target missed. loop: 56.1° and 12.10 dB at ff_cold; noise: 24.59 nV/√Hz at ss_hot,
        with the switches and the DAC in; all rows met.
    * - E5
      - The offset spread differs between the schematic and the extracted amplifier (0.467 mV and

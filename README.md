@@ -147,7 +147,7 @@ The tests:
 make test
 ```
 
-Other targets: `make layout` draws lsa10_amp into `build/layout/`, `make rules` measures our own layout rules on it, `make sizing` sizes the Miller capacitors on the typical operating point and splits Cm1 for gain 21, `make ctrl-sim` runs lsa10_ctrl's testbench, `make ctrl-synth` synthesises it and runs the testbench on the netlist, `make ctrl-cosim` compiles it for d_cosim, `make crossings` reruns the crossing corners into `crossings/results.txt`, `make results` rewrites the table of results above from fresh runs (about an hour on 8 cores, most of it the trim bench at the slow corners), `make model-record`, `make spread` and `make noise-spectrum` rerun the model's records, `make offset-fingers` compares the offset spread of multi-finger and split-finger schematics and the extracted amplifier (`model/offset_fingers.toml`), and `make datasheet` rewrites the datasheet's tables and plots after `make results`.
+Other targets: `make layout` draws lsa10_amp into `build/layout/`, `make rules` measures our own layout rules on it, `make sizing` sizes the Miller capacitors on the typical operating point and splits Cm1 for gain 21, `make ctrl-sim` runs lsa10_ctrl's testbench, `make ctrl-synth` synthesises it and runs the testbench on the netlist, `make ctrl-cosim` compiles it for d_cosim, `make crossings` reruns the crossing corners into `crossings/results.txt`, `make results` rewrites the table of results above from fresh runs (about 25 minutes on 8 cores, most of it the trim bench at the slow corners), `make model-record`, `make spread` and `make noise-spectrum` rerun the model's records, `make offset-fingers` compares the offset spread of multi-finger and split-finger schematics and the extracted amplifier (`model/offset_fingers.toml`), and `make datasheet` rewrites the datasheet's tables and plots after `make results`.
 
 `make test` builds the netlists and the layout first, because the rule-script tests read the drawn amplifier. CI (`.ci/run`) builds the netlists from the xschem sources, the layout from its script and lsa10_ctrl's netlist and d_cosim model from its RTL, runs `make test` and `make rules`, then `signoff run` on every configuration in `signoff/` (the front end, the drawn amplifier and the crossing case), and prints `signoff/pending`.
 
