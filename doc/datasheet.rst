@@ -525,9 +525,10 @@ above is taken in the state after wake-up: en high, gain 10, trim code +0 (befor
   light loads. The Kelvin taps move the amplifier's inputs along the network, and Cm1b leaves the
   loop so that the bandwidth holds at half the feedback factor.
 - **Trim** sinks a binary-weighted current from n1 or n1d, which moves the input-referred offset
-  by about 0.06 mV a step at tt (0.05 mV to 0.075 mV over the corners), from -63 to +63. After
-  a change of code the output needs up to about 10 µs to come within 0.6 mV, so lsa10_ctrl raises
-  ready 30 µs after a trim load.
+  by about 0.06 mV a step at tt (0.05 mV to 0.075 mV over the corners, the table below), from
+  -63 to +63. After a change of code the output needed up to 9.6 µs (ss_hot) to come within
+  0.6 mV, in transients of the front end with the extracted amplifier and the schematic DAC run
+  outside the benches (design notes), so lsa10_ctrl raises ready 30 µs after a trim load.
 - **Power-down** (en low) cuts every bias current, turns the output PMOS off and holds out at vss.
   lsa10_ctrl raises ready 5 µs after en rises at code +0, and 30 µs after it at any other code.
 

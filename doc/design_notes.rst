@@ -344,7 +344,10 @@ Modes on transistors
 The notes from here on belong to the second gain, the offset trim, the power-down and lsa10_ctrl.
 Their figures come from ``signoff sim`` of the mode testbenches on the present circuit (network,
 bias, trim DAC and Cm1b's switches as schematics, the amplifier extracted unless a note says
-schematic), and the tables at the end from ``make results`` and ``make crossings``.
+schematic), and the tables at the end from ``make results`` and ``make crossings``. Figures of
+first cuts and rejected attempts come from runs of those versions during the design, which are not
+kept; figures of the present circuit are those of ``make results`` unless a note names another
+run.
 
 Power-down: a pull-up on n1 fed the mirror
 ------------------------------------------

@@ -270,7 +270,7 @@ Findings of the measurements of the drawn amplifier
 
 The cases are the review's figures on the drawn amplifier before the modes; the fixes and the
 covering runs are on the present circuit, with the amplifier extracted and the network, bias,
-trim DAC and Cm1b's switches as schematics.
+trim DAC and Cm1b's switches as schematics, from ``make results`` unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -337,6 +337,9 @@ trim DAC and Cm1b's switches as schematics.
 
 Findings of the review of the plan for the modes
 ------------------------------------------------
+
+The figures of the fixes are from ``make results`` (amplifier extracted; network, bias, trim DAC
+and Cm1b's switches schematic) and, for the crossings, from ``make crossings`` (extracted).
 
 .. list-table::
    :header-rows: 1
