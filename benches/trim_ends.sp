@@ -2,27 +2,15 @@
 .include ../cells/spice/lsa10.spice
 .include ../cells/spice/lsa10_amp.spice
 .include fixture.inc
+.include trimcode.inc
 
 vsup vsupply 0 {vdd}
 iload 0 sensep dc 0
 
-* Mode controls at gain 10 with en high. The trim bits follow the code that a swept index picks:
-* index 0, 1 and 2 give code 0 (+0), 63 (+63) and 127 (-63), as in the trim bench.
-ven en 0 {vdd}
-vtap21 tap21 0 0
-vtap10 tap10 0 {vdd}
-vcmb cmb 0 {vdd}
-vcmo cmo 0 0
-vcmbp cmbp 0 0
+* The trim bits follow the code that a swept index picks (trimcode.inc): index 0, 1 and 2 give
+* code 0 (+0), 63 (+63) and 127 (-63).
 vindex index 0 0
 bcode code 0 v = 63*v(index) + floor(v(index)/2 + 1e-6)
-btrim6 trim6 0 v = {vdd}*(floor(v(code)/64 + 1e-6) - 2*floor(v(code)/128 + 1e-6))
-btrim5 trim5 0 v = {vdd}*(floor(v(code)/32 + 1e-6) - 2*floor(v(code)/64 + 1e-6))
-btrim4 trim4 0 v = {vdd}*(floor(v(code)/16 + 1e-6) - 2*floor(v(code)/32 + 1e-6))
-btrim3 trim3 0 v = {vdd}*(floor(v(code)/8 + 1e-6) - 2*floor(v(code)/16 + 1e-6))
-btrim2 trim2 0 v = {vdd}*(floor(v(code)/4 + 1e-6) - 2*floor(v(code)/8 + 1e-6))
-btrim1 trim1 0 v = {vdd}*(floor(v(code)/2 + 1e-6) - 2*floor(v(code)/4 + 1e-6))
-btrim0 trim0 0 v = {vdd}*(floor(v(code) + 1e-6) - 2*floor(v(code)/2 + 1e-6))
 
 xdut sensep 0 vref ibias out vdd 0 en tap21 tap10 cmb cmo cmbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10
 

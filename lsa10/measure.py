@@ -640,15 +640,13 @@ def _parser():
     # settling after each edge: a step that misses prints its window, an overload that misses fails
     for kind, run in (("step", _run_step), ("overload", _run_overload)):
         edges = kinds.add_parser(kind, parents=[common])
-        if kind == "step":
-            step = edges
         edges.add_argument("files", nargs="+")
         edges.add_argument("--column", default="out")
         edges.add_argument("--edges", type=_times, required=True)
         edges.add_argument("--stops", type=_times, required=True)
         edges.add_argument("--band", type=float, required=True)
         edges.set_defaults(run=run)
-    step.add_argument("--figure", default="settle_us", help="name of the printed settling time")
+    kinds.choices["step"].add_argument("--figure", default="settle_us", help="name of the printed settling time")
 
     sense = kinds.add_parser("sense", parents=[common])
     sense.add_argument("files", nargs="+")
@@ -678,22 +676,22 @@ def _parser():
     switches.add_argument("--kelvin-current", type=float, default=10e-6, help="test current of the taps, A")
     switches.set_defaults(run=_run_switches)
 
-    ready = kinds.add_parser("ready", parents=[common])
+    # |out - final| at each rising edge of ready
+    window = argparse.ArgumentParser(add_help=False)
+    window.add_argument("--final", type=float, default=0.5e-6, help="window of the final value, s")
+    window.add_argument("--events", type=_times, default=[],
+                        help="times at which the bench moves the input, each ending a final window")
+
+    ready = kinds.add_parser("ready", parents=[common, window])
     ready.add_argument("files", nargs="+")
     ready.add_argument("--out", default="out")
     ready.add_argument("--ready", default="ready")
-    ready.add_argument("--final", type=float, default=0.5e-6, help="window of the final value, s")
-    ready.add_argument("--events", type=_times, default=[],
-                       help="times at which the bench moves the input, each ending a final window")
     ready.add_argument("--figure", default="ready_err_mv")
     ready.set_defaults(run=_run_ready)
 
-    cosim = kinds.add_parser("cosim", parents=[common])
+    cosim = kinds.add_parser("cosim", parents=[common, window])
     cosim.add_argument("file")
     cosim.add_argument("--out", default="vout")
-    cosim.add_argument("--final", type=float, default=0.5e-6, help="window of the final value, s")
-    cosim.add_argument("--events", type=_times, default=[],
-                       help="times at which the bench moves the input, each ending a final window")
     cosim.add_argument("--expect", type=int, required=True, help="rising edges of ready that the run must hold")
     cosim.set_defaults(run=_run_cosim)
 
