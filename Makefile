@@ -24,19 +24,23 @@ build/netlist/%.spice: cells/xschem/%.sch
 cells/xschem/lsa10_rnet.sch: cells/xschem/lsa10_rnet.py
 	$(PYTHON) $< $@
 
-# Layout of the drawn amplifier, headless Magic with the kit's setup
+# Layouts of the drawn cells, headless Magic with the kit's setup. Magic writes rppd without its
+# EXTBlock layer, which layout/extblock.py adds to the GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := lsa10_amp lsa10_rnet lsa10_bias lsa10_trim lsa10_cmsw
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-layout: build/layout/lsa10_amp.gds
+layout: $(LAYOUTS)
 
-build/layout/lsa10_amp.gds: layout/lsa10_amp.tcl
-	@mkdir -p $(@D)
+build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/extblock.py
+	@mkdir -p $(@D)/$*
 	rm -f $@
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lsa10_amp.tcl < /dev/null > magic.log 2>&1
-	@test -s $@ || { echo "layout: no GDS, see $(@D)/magic.log"; exit 1; }
+	cd $(@D)/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1
+	@test -s $(@D)/$*/$*.gds || { echo "layout: no GDS for $*, see $(@D)/$*/magic.log"; exit 1; }
+	$(PYTHON) layout/extblock.py $(@D)/$*/$*.gds $@
 
-layout-plot: build/layout/lsa10_amp.gds
-	$(PYTHON) layout/plot_layout.py $< doc/lsa10_amp_layout.png
+layout-plot: $(LAYOUTS)
+	for cell in $(DRAWN); do $(PYTHON) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # LU.b and wide-metal spacing, measured by our own script beside the kit's DRC
 rules: layout

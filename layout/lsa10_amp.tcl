@@ -59,36 +59,13 @@ array set terminals {
 drc off
 cellname rename (UNNAMED) lsa10_amp
 
-# Grid and paint helpers
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
-    paint $layer
-}
-
-# Via cut with metal patches
-proc via {cut x y {below ""} {above ""}} {
-    if {$below ne ""} {rect $below [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]}
-    if {$above ne ""} {rect $above [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]}
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # Metal1 to Metal4 stack
 proc stack_m1_m4 {x y} {
     via via1 $x $y m1 m2
     via via2 $x $y m2 m3
     via via3 $x $y m3 m4
-}
-
-proc label_port {name layer x0 y0 x1 y1 index} {
-    box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
 }
 
 proc finger_width {device} {
