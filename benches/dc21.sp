@@ -8,8 +8,8 @@ iload 0 sensep dc 0
 
 * the blocks of lsa10, as in the dc testbench
 xbias ibias vbp vbn vdd 0 en lsa10_bias
-xamp inp inn out vbp vbn vdd 0 n1 n1d en lsa10_amp
-xtrim n1 n1d vbn vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10_trim
+xamp inp inn out vbp vbn vdd 0 n1 n1d en tp tn lsa10_amp
+xtrim vref tp tn vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10_trim
 xcmsw n1 out vbp cmb cmo cmbp vdd 0 lsa10_cmsw
 xrnet sensep 0 vref out inp inn 0 tap21 tap10 lsa10_rnet
 

@@ -8,8 +8,8 @@ iload 0 sensep dc 0
 
 * the blocks of lsa10, with the probe between the amplifier output and the network
 xbias ibias vbp vbn vdd 0 en lsa10_bias
-xamp inp inn outa vbp vbn vdd 0 n1 n1d en lsa10_amp
-xtrim n1 n1d vbn vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10_trim
+xamp inp inn outa vbp vbn vdd 0 n1 n1d en tp tn lsa10_amp
+xtrim vref tp tn vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10_trim
 xcmsw n1 outa vbp cmb cmo cmbp vdd 0 lsa10_cmsw
 vprobe outa out dc 0 ac 0
 iprobe 0 out dc 0 ac 0

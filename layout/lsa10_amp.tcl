@@ -4,6 +4,9 @@
 set size(M0) {100 2 10}
 set size(M1) {140 1.5 20}
 set size(M2) {140 1.5 20}
+set size(MA0) {3.03 2 1}
+set size(MA1) {4.24 1.5 1}
+set size(MA2) {4.24 1.5 1}
 set size(M3) {86.4 4 18}
 set size(M4) {86.4 4 18}
 set size(M5) {300 4 30}
@@ -41,6 +44,9 @@ array set terminals {
     M0 {vdd ps vbp}
     M1 {ps n1d inn}
     M2 {ps n1 inp}
+    MA0 {vdd psa vbp}
+    MA1 {psa n1d tn}
+    MA2 {psa n1 tp}
     M3 {vss n1d n1d}
     M4 {vss n1 n1d}
     M5 {s2 n2d n1}
@@ -434,11 +440,12 @@ proc miller {name side net x y} {
 # Metal4 verticals joins them to the rows. From the bottom the rows hold the power-down PMOS and
 # the output PMOS with the stage-2 mirror and the stage-1 tail, the folded stage-2 pair with the
 # power-down NMOS at the end of its lowest row, the folded stage-1 mirror with the output NMOS and
-# the stage-2 tail, and the input pair.
+# the stage-2 tail, and the input pair with the nulling pair beside it. The nulling pair's tail
+# follows the stage-1 tail.
 
 # Buses take their tracks in this order from the gate side. It puts s2 rather than n2 beside the
 # stage-2 gate buses and keeps s2 away from n1d in the mirror rows.
-set vertical_order {vdd vss s2 out n2 n1 n2d n1d ps en enb}
+set vertical_order {vdd vss s2 out n2 n1 n2d n1d ps en enb psa}
 set cap_column [expr {max($cm1_side, $cm2_side) + 1.2}]
 set channel_left [expr {$cap_column + 4.6}]
 set channel_right [expr {$channel_left + 0.6 + [llength $vertical_order] * $vertical_pitch}]
@@ -451,7 +458,8 @@ set x [row_device mirror2 MIP [lindex $size(MIP) 2] $rows_left]
 set x [row_device mirror2 MU2 [lindex $size(MU2) 2] $x]
 set x [row_device mirror2 MP [lindex $size(MP) 2] $x]
 set x [row_pair mirror2 M8 M9 [lindex $size(M8) 2] $x]
-row_device mirror2 M0 [lindex $size(M0) 2] $x
+set x [row_device mirror2 M0 [lindex $size(M0) 2] $x]
+row_device mirror2 MA0 [lindex $size(MA0) 2] $x
 row_route mirror2
 
 # stage-2 pair, with the power-down NMOS after it in the lowest row
@@ -502,11 +510,14 @@ for {set i 0} {$i < $mirror1_rows} {incr i} {
 rect m4 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
     [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
 
-# input pair with a dummy at each end
+# input pair with a dummy at each end, then the nulling pair in the same orientation
 row_begin pair1 pmos vdd [next_edge {M1 M2}]
 set x [row_dummy pair1 M1 $rows_left]
 set x [row_pair pair1 M1 M2 [lindex $size(M1) 2] $x]
-row_dummy pair1 M1 $x
+set x [row_dummy pair1 M1 $x]
+set x [row_device pair1 MA1 1 $x]
+set x [row_device pair1 MA2 1 $x]
+row_dummy pair1 MA1 $x
 row_route pair1
 
 # Miller capacitors, Cm2 level with the output PMOS
@@ -529,6 +540,7 @@ foreach row $row_order {
 set index 1
 foreach {port row} {
     inp pair1 inn pair1 out {} vbp mirror2 vbn mirror1_0 vdd {} vss {} n1 {} n1d {} en {}
+    tp pair1 tn pair1
 } {
     if {$row eq ""} {
         set x [vertical_x $port]

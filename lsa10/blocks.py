@@ -56,8 +56,8 @@ vinp acp 0 dc 0 ac 0
 linn rinn inn 1e9
 cinn inn acn 1
 vinn acn 0 dc 0 ac 0
-xamp inp inn outa vbp vbn vdd 0 n1 n1d en lsa10_amp
-xtrim n1 n1d vbn vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10_trim
+xamp inp inn outa vbp vbn vdd 0 n1 n1d en tp tn lsa10_amp
+xtrim vref tp tn vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10_trim
 xcmsw n1 outa vbp cmb cmo cmbp vdd 0 lsa10_cmsw
 in1d 0 n1d dc 0 ac 0
 in1 0 n1 dc 0 ac 0
@@ -109,8 +109,8 @@ def reference_deck():
 # resistors so that only its own devices mismatch, and the network alone behind an ideal amplifier.
 MISMATCH_BODY = FIXTURE + """iload 0 sensep dc 0
 xbias ibias vbp vbn vdd 0 en lsa10_bias
-xamp inp inn out vbp vbn vdd 0 n1 n1d en lsa10_amp
-xtrim n1 n1d vbn vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10_trim
+xamp inp inn out vbp vbn vdd 0 n1 n1d en tp tn lsa10_amp
+xtrim vref tp tn vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10_trim
 xcmsw n1 out vbp cmb cmo cmbp vdd 0 lsa10_cmsw
 r1b sensep inp 5k
 r2b inp vref 50k
@@ -136,7 +136,7 @@ def mismatch_deck():
 # DAC and Cm1b's switches are left out: with n1 held at 0 V, far from where it sits in use, their
 # off switches leaked about 1 uA into n1 at ff_hot, which the split read as pair mismatch.
 STAGE1_BODY = FIXTURE + """xbias ibias vbp vbn vdd 0 en lsa10_bias
-xamp inp inn out vbp vbn vdd 0 n1 n1d en lsa10_amp
+xamp inp inn out vbp vbn vdd 0 n1 n1d en tp tn lsa10_amp
 vcm inp 0 dc {common}
 vinn inn inp 0
 rout out vmid 1meg

@@ -1,6 +1,6 @@
 * lsa10_amp: three-stage NMCF amplifier
-.subckt lsa10_amp inp inn out vbp vbn vdd vss n1 n1d en
-xs1 inp inn n1 n1d vbp vdd vss lsa10_stage1
+.subckt lsa10_amp inp inn out vbp vbn vdd vss n1 n1d en tp tn
+xs1 inp inn n1 n1d vbp vdd vss tp tn lsa10_stage1
 xs2 n1 n1d n2 vbn vdd vss lsa10_stage2
 xout n1 n2 out vdd vss en lsa10_output
 
