@@ -16,20 +16,19 @@ vsup vsupply 0 pwl(0 0 0.5u {vdd})
 iload 0 sensep pwl(0 0 8u 0 8.05u 1 15u 1 15.05u 2.5)
 
 * Requests from the chip's sequencer: wake-up at 1 us, gain 21 at 10 us, back to gain 10 from
-* 50 mV at 17 us, trim code +63 loaded at 23 us and -0 at 56 us. The second load turns every unit
-* off and moves the sign: the DAC's slowest change, whose ready comes TRIM_SETTLE_CYCLES later.
+* 50 mV at 17 us, trim code +63 loaded at 23 us and -63 at 30 us, the widest change of the trim
 vclk clk 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 vrst rst_n 0 pwl(0 0 0.6u 0 0.601u {vdd})
 venreq en_req 0 pwl(0 0 1u 0 1.001u {vdd})
 vg21 g21_req 0 pwl(0 0 10u 0 10.001u {vdd} 17u {vdd} 17.001u 0)
-vtload trim_load 0 pwl(0 0 23u 0 23.001u {vdd} 23.2u {vdd} 23.201u 0 56u 0 56.001u {vdd} 56.2u {vdd} 56.201u 0)
-vt6 t6 0 pwl(0 0 55.5u 0 55.501u {vdd})
-vt5 t5 0 pwl(0 0 22.5u 0 22.501u {vdd} 55.5u {vdd} 55.501u 0)
-vt4 t4 0 pwl(0 0 22.5u 0 22.501u {vdd} 55.5u {vdd} 55.501u 0)
-vt3 t3 0 pwl(0 0 22.5u 0 22.501u {vdd} 55.5u {vdd} 55.501u 0)
-vt2 t2 0 pwl(0 0 22.5u 0 22.501u {vdd} 55.5u {vdd} 55.501u 0)
-vt1 t1 0 pwl(0 0 22.5u 0 22.501u {vdd} 55.5u {vdd} 55.501u 0)
-vt0 t0 0 pwl(0 0 22.5u 0 22.501u {vdd} 55.5u {vdd} 55.501u 0)
+vtload trim_load 0 pwl(0 0 23u 0 23.001u {vdd} 23.2u {vdd} 23.201u 0 30u 0 30.001u {vdd} 30.2u {vdd} 30.201u 0)
+vt6 t6 0 pwl(0 0 29.5u 0 29.501u {vdd})
+vt5 t5 0 pwl(0 0 22.5u 0 22.501u {vdd})
+vt4 t4 0 pwl(0 0 22.5u 0 22.501u {vdd})
+vt3 t3 0 pwl(0 0 22.5u 0 22.501u {vdd})
+vt2 t2 0 pwl(0 0 22.5u 0 22.501u {vdd})
+vt1 t1 0 pwl(0 0 22.5u 0 22.501u {vdd})
+vt0 t0 0 pwl(0 0 22.5u 0 22.501u {vdd})
 
 aadc [clk rst_n en_req g21_req trim_load t6 t5 t4 t3 t2 t1 t0]
 + [d_clk d_rst_n d_en_req d_g21_req d_trim_load d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] to_logic
@@ -59,7 +58,7 @@ xdut sensep 0 vref ibias out vdd 0 en tap21 tap10 cmb cmo cmbp trim6 trim5 trim4
 set wr_singlescale
 set wr_vecnames
 save v(out) v(ready) v(en) v(tap21) v(tap10) v(cmb) v(cmo) v(cmbp)
-tran 2n 90u
+tran 2n 37u
 let vout = v(out)
 let ready = v(ready)
 let en = v(en)

@@ -14,10 +14,8 @@ TESTBENCH = "tests/rtl/lsa10_ctrl_tb.sv"
 TESTBENCH_TOP = "lsa10_ctrl_tb"
 TOP = "lsa10_ctrl"
 
-# Testbench runs: the counts at their defaults and at their least, each with two seeds. The trim
-# settle count is longer than the wake-up count at the defaults and shorter here, so a wake-up at a
-# nonzero code is run with either count the longer.
-SMALL_COUNTS = {"WAKE_CYCLES": 3, "SETTLE_CYCLES": 1, "PRECHARGE_CYCLES": 1, "TRIM_SETTLE_CYCLES": 1}
+# testbench runs: the counts at their defaults and at their least, each with two seeds
+SMALL_COUNTS = {"WAKE_CYCLES": 3, "SETTLE_CYCLES": 1, "PRECHARGE_CYCLES": 1}
 COUNTS = {"default": {}, "small": SMALL_COUNTS}
 SEEDS = (1, 2)
 

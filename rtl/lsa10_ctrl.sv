@@ -6,8 +6,7 @@
 module lsa10_ctrl #(
     parameter int WAKE_CYCLES = 100,
     parameter int SETTLE_CYCLES = 40,
-    parameter int PRECHARGE_CYCLES = 8,
-    parameter int TRIM_SETTLE_CYCLES = 600
+    parameter int PRECHARGE_CYCLES = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -25,10 +24,7 @@ module lsa10_ctrl #(
     output logic       ready
 );
 
-    // The trim DAC's series stacks settle far slower than a gain change, so a trim load waits
-    // TRIM_SETTLE_CYCLES. A wake-up waits for it too unless the code is zero, which turns no unit on.
-    localparam int WAKE_TRIM_CYCLES = WAKE_CYCLES > TRIM_SETTLE_CYCLES ? WAKE_CYCLES : TRIM_SETTLE_CYCLES;
-    localparam int LONGER = WAKE_TRIM_CYCLES > SETTLE_CYCLES ? WAKE_TRIM_CYCLES : SETTLE_CYCLES;
+    localparam int LONGER = WAKE_CYCLES > SETTLE_CYCLES ? WAKE_CYCLES : SETTLE_CYCLES;
     localparam int COUNT_MAX = LONGER > PRECHARGE_CYCLES ? LONGER : PRECHARGE_CYCLES;
     localparam int COUNT_BITS = $clog2(COUNT_MAX + 1);
 
@@ -39,8 +35,8 @@ module lsa10_ctrl #(
     if (WAKE_CYCLES <= REFILL_CYCLES) begin : g_wake_check
         $error("WAKE_CYCLES must be at least 3");
     end
-    if (SETTLE_CYCLES < 1 || PRECHARGE_CYCLES < 1 || TRIM_SETTLE_CYCLES < 1) begin : g_count_check
-        $error("SETTLE_CYCLES, PRECHARGE_CYCLES and TRIM_SETTLE_CYCLES must be at least 1");
+    if (SETTLE_CYCLES < 1 || PRECHARGE_CYCLES < 1) begin : g_count_check
+        $error("SETTLE_CYCLES and PRECHARGE_CYCLES must be at least 1");
     end
 
     typedef enum logic [4:0] {
@@ -48,7 +44,6 @@ module lsa10_ctrl #(
         WAKE,
         READY,
         TRIM_CODE,
-        TRIM_SETTLE,
         UP_TAP21,
         UP_TAP10,
         UP_CMB,
@@ -98,10 +93,6 @@ module lsa10_ctrl #(
     assign trim_kept = trim_pending && en_sync && state != TRIM_CODE;
     assign gain_waiting = g21_sync != gain21;
 
-    // trim[6] is the sign, so a wake-up at -0 also ends after WAKE_CYCLES
-    logic wake_done;
-    assign wake_done = count == (trim[5:0] == '0 ? WAKE_CYCLES : WAKE_TRIM_CYCLES);
-
     // trim_req has no synchroniser: it must be steady from the rise of trim_load or en_req
     // until four clocks after it
     always_ff @(posedge gated_clk or negedge rst_n) begin
@@ -145,7 +136,7 @@ module lsa10_ctrl #(
                             state <= WAKE;
                         end
                     WAKE:
-                        if (wake_done) begin
+                        if (count == WAKE_CYCLES) begin
                             ready <= 1'b1;
                             state <= READY;
                         end else begin
@@ -164,15 +155,8 @@ module lsa10_ctrl #(
                     TRIM_CODE: begin
                         trim <= trim_next;
                         count <= 1;
-                        state <= TRIM_SETTLE;
+                        state <= SETTLE;
                     end
-                    TRIM_SETTLE:
-                        if (count == TRIM_SETTLE_CYCLES) begin
-                            ready <= 1'b1;
-                            state <= READY;
-                        end else begin
-                            count <= count + 1'b1;
-                        end
 
                     // gain 10 to 21
                     UP_TAP21: begin

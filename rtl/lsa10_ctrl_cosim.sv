@@ -4,8 +4,7 @@
 module lsa10_ctrl_cosim #(
     parameter int WAKE_CYCLES = 100,
     parameter int SETTLE_CYCLES = 40,
-    parameter int PRECHARGE_CYCLES = 8,
-    parameter int TRIM_SETTLE_CYCLES = 600
+    parameter int PRECHARGE_CYCLES = 8
 ) (
     input  wire [11:0] inputs,
     output wire [13:0] outputs
@@ -14,8 +13,7 @@ module lsa10_ctrl_cosim #(
     lsa10_ctrl #(
         .WAKE_CYCLES(WAKE_CYCLES),
         .SETTLE_CYCLES(SETTLE_CYCLES),
-        .PRECHARGE_CYCLES(PRECHARGE_CYCLES),
-        .TRIM_SETTLE_CYCLES(TRIM_SETTLE_CYCLES)
+        .PRECHARGE_CYCLES(PRECHARGE_CYCLES)
     ) ctrl (
         .clk(inputs[11]),
         .rst_n(inputs[10]),

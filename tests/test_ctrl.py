@@ -63,13 +63,7 @@ def test_testbench_and_wrapper_defaults_are_the_controllers():
     assert set(ctrl.SMALL_COUNTS) == set(counts)
 
 
-def test_runs_take_wake_and_trim_counts_in_both_orders():
-    counts = default_counts("rtl/lsa10_ctrl.sv")
-    assert counts["TRIM_SETTLE_CYCLES"] > counts["WAKE_CYCLES"]
-    assert ctrl.SMALL_COUNTS["WAKE_CYCLES"] > ctrl.SMALL_COUNTS["TRIM_SETTLE_CYCLES"]
-
-
-@pytest.mark.parametrize("name", ["SETTLE_CYCLES", "PRECHARGE_CYCLES", "TRIM_SETTLE_CYCLES"])
+@pytest.mark.parametrize("name", ["SETTLE_CYCLES", "PRECHARGE_CYCLES"])
 def test_count_below_one_is_refused(tmp_path, name):
     with pytest.raises(CtrlError, match="iverilog failed"):
         ctrl.compile_testbench(str(tmp_path), ctrl.ROOT, "zero", dict(ctrl.SMALL_COUNTS, **{name: 0}))
@@ -188,13 +182,13 @@ def compile_cosim(tmp_path, counts):
 
 
 def test_cosim_wrapper_takes_other_counts(tmp_path):
-    done, image = compile_cosim(tmp_path, {"WAKE_CYCLES": 20, "SETTLE_CYCLES": 5, "TRIM_SETTLE_CYCLES": 50})
+    done, image = compile_cosim(tmp_path, {"WAKE_CYCLES": 20, "SETTLE_CYCLES": 5})
     assert done.returncode == 0, done.stderr
     assert image.stat().st_size > 0
 
 
 # the controller's own check refuses the count, so the wrapper passed it on
-@pytest.mark.parametrize("name", ["SETTLE_CYCLES", "PRECHARGE_CYCLES", "TRIM_SETTLE_CYCLES"])
+@pytest.mark.parametrize("name", ["SETTLE_CYCLES", "PRECHARGE_CYCLES"])
 def test_cosim_wrapper_passes_each_count_on(tmp_path, name):
     done, _ = compile_cosim(tmp_path, {name: 0})
     assert done.returncode != 0

@@ -6,7 +6,6 @@ module lsa10_ctrl_tb;
     parameter int WAKE_CYCLES = 100;
     parameter int SETTLE_CYCLES = 40;
     parameter int PRECHARGE_CYCLES = 8;
-    parameter int TRIM_SETTLE_CYCLES = 600;
     parameter int RANDOM_REQUESTS = 1000;
     parameter int MAX_CYCLES = 1000000;
 
@@ -15,11 +14,8 @@ module lsa10_ctrl_tb;
     localparam int REFILL_CYCLES = 2;
     localparam int REPORTED_FAILURES = 20;
 
-    // wake-up at a nonzero trim code
-    localparam int WAKE_TRIM_CYCLES = WAKE_CYCLES > TRIM_SETTLE_CYCLES ? WAKE_CYCLES : TRIM_SETTLE_CYCLES;
-
-    // that wake-up, then a waiting trim load and a waiting gain change
-    localparam int LONGEST = WAKE_TRIM_CYCLES + TRIM_SETTLE_CYCLES + 2 * SETTLE_CYCLES + PRECHARGE_CYCLES;
+    // a wake-up, then a waiting trim load and a waiting gain change
+    localparam int LONGEST = WAKE_CYCLES + 3 * SETTLE_CYCLES + PRECHARGE_CYCLES;
 
     // output vector {en, tap21, tap10, cmb, cmo, cmbp, trim, ready}
     localparam int EN = 13;
@@ -47,8 +43,7 @@ module lsa10_ctrl_tb;
     `define LSA10_CTRL_COUNTS #( \
         .WAKE_CYCLES(WAKE_CYCLES), \
         .SETTLE_CYCLES(SETTLE_CYCLES), \
-        .PRECHARGE_CYCLES(PRECHARGE_CYCLES), \
-        .TRIM_SETTLE_CYCLES(TRIM_SETTLE_CYCLES) \
+        .PRECHARGE_CYCLES(PRECHARGE_CYCLES) \
     )
 `endif
 
@@ -154,10 +149,9 @@ module lsa10_ctrl_tb;
         return from_token;
     endfunction
 
-    // code[6] is the sign, so +0 and -0 leave the trim DAC as it was
+    // code[6] is the sign, so +0 and -0 are one code
     task automatic plan_wake(input logic [6:0] code);
-        add_step((14'(1) << EN) | TRIM_MASK, (14'(1) << EN) | {6'b0, code, 1'b0},
-                 code[5:0] == '0 ? WAKE_CYCLES : WAKE_TRIM_CYCLES);
+        add_step((14'(1) << EN) | TRIM_MASK, (14'(1) << EN) | {6'b0, code, 1'b0}, WAKE_CYCLES);
         add_bit(READY, 1'b1, 1);
         served_wake++;
         if (code[5:0] == '0) served_wake_zero++;
@@ -187,7 +181,7 @@ module lsa10_ctrl_tb;
 
     task automatic plan_trim();
         add_bit(READY, 1'b0, 1);
-        add_step(TRIM_MASK, '0, TRIM_SETTLE_CYCLES, 1'b1);
+        add_step(TRIM_MASK, '0, SETTLE_CYCLES, 1'b1);
         add_bit(READY, 1'b1, 1);
         served_trim++;
     endtask
@@ -293,9 +287,7 @@ module lsa10_ctrl_tb;
     logic [13:0] previous;
     int steady = 0;
     int en_high = 0;
-    int trim_age = 0;
     int rise_steady = 0;
-    bit trim_settling = 1'b0;
     bit first_ready = 1'b0;
     bit reset_seen = 1'b1;
     int gated_edges = 0;
@@ -339,26 +331,12 @@ module lsa10_ctrl_tb;
             end else if (en) begin
                 en_high++;
             end
-            // The trim DAC settles only while en is high, and a sign change at zero moves no unit.
-            // At a wake-up the code comes from zero, so a nonzero code starts the count here.
-            if (!en) begin
-                trim_settling = 1'b0;
-            end else if ($isunknown(previous)
-                         || trim !== previous[7:1] && (trim[5:0] != '0 || previous[6:1] != '0)) begin
-                trim_settling = 1'b1;
-                trim_age = 0;
-            end else begin
-                trim_age++;
-            end
-
             // after a wake-up, ready needs only the wake-up count, even where the settle count is longer
             if (ready) begin
                 required = first_ready ? WAKE_CYCLES : SETTLE_CYCLES;
                 if (steady < required)
                     fail($sformatf("ready after %0d steady clocks, %0d needed", steady, required));
                 if (en_high < WAKE_CYCLES) fail($sformatf("ready %0d clocks after en", en_high));
-                if (trim_settling && trim_age < TRIM_SETTLE_CYCLES)
-                    fail($sformatf("ready %0d clocks after a trim change, %0d needed", trim_age, TRIM_SETTLE_CYCLES));
                 if ($isunknown(previous) || !previous[READY]) rise_steady = steady;
             end else if (!$isunknown(previous) && previous[READY]) begin
                 first_ready = 1'b0;
@@ -486,7 +464,7 @@ module lsa10_ctrl_tb;
         en_req = 1'b1;
         wait_quiet("wake-up");
         expect_outputs(GAIN10 | {6'b0, 7'h15, 1'b0}, "after wake-up");
-        expect_settle(WAKE_TRIM_CYCLES, "wake-up at +21");
+        expect_settle(WAKE_CYCLES, "wake-up at +21");
 
         g21_req = 1'b1;
         wait_quiet("gain 10 to 21");
@@ -496,7 +474,7 @@ module lsa10_ctrl_tb;
         pulse_trim_load(7'h4a, 2);
         wait_quiet("trim load");
         expect_outputs(GAIN21 | {6'b0, 7'h4a, 1'b0}, "trim at gain 21");
-        expect_settle(TRIM_SETTLE_CYCLES, "trim load");
+        expect_settle(SETTLE_CYCLES, "trim load");
 
         g21_req = 1'b0;
         wait_quiet("gain 21 to 10");
@@ -591,7 +569,7 @@ module lsa10_ctrl_tb;
         wait_quiet("wake-up after reset");
         expect_outputs(GAIN10 | {6'b0, 7'h45, 1'b0}, "wake-up after reset");
 
-        // wake-up at +0, -0 and -1, where only -1 turns a trim unit on
+        // wake-up at +0, -0 and -1
         en_req = 1'b0;
         wait_parked("power-down before wake-up at +0");
         trim_req = 7'h00;
@@ -614,7 +592,7 @@ module lsa10_ctrl_tb;
         en_req = 1'b1;
         wait_quiet("wake-up at -1");
         expect_outputs(GAIN10 | {6'b0, 7'h41, 1'b0}, "wake-up at -1");
-        expect_settle(WAKE_TRIM_CYCLES, "wake-up at -1");
+        expect_settle(WAKE_CYCLES, "wake-up at -1");
     endtask
 
     task automatic random_requests();
@@ -622,8 +600,7 @@ module lsa10_ctrl_tb;
         repeat (RANDOM_REQUESTS) begin
             kind = below(100);
             if (kind < 55) gap = below(5);
-            else if (kind < 75) gap = below(SETTLE_CYCLES + PRECHARGE_CYCLES + 8);
-            else if (kind < 90) gap = below(TRIM_SETTLE_CYCLES + 8);
+            else if (kind < 90) gap = below(SETTLE_CYCLES + PRECHARGE_CYCLES + 8);
             else gap = below(2 * (LONGEST + 10));
             wait_cycles(gap);
 
@@ -656,8 +633,8 @@ module lsa10_ctrl_tb;
 
     initial begin
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
-        $display("lsa10_ctrl_tb: seed %0d, wake %0d, settle %0d, pre-charge %0d, trim settle %0d clocks",
-                 seed, WAKE_CYCLES, SETTLE_CYCLES, PRECHARGE_CYCLES, TRIM_SETTLE_CYCLES);
+        $display("lsa10_ctrl_tb: seed %0d, wake %0d, settle %0d, pre-charge %0d clocks",
+                 seed, WAKE_CYCLES, SETTLE_CYCLES, PRECHARGE_CYCLES);
         reset_test();
         directed_sequences();
         random_requests();
