@@ -9,6 +9,10 @@ vsup vsupply 0 pwl(0 0 10u {vdd})
 iload 0 sensep dc 0
 ren en 0 1k
 
+* trim code 0
+vmagnitude magnitude 0 0
+vsign sign 0 0
+
 * The bench current enters at ibias, so the front end's own current is the one at its vdd pin.
 vpin vdd vdd_pin 0
 xdut sensep 0 vref ibias out vdd_pin 0 en tap21 tap10 cmb cmo cmbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 lsa10

@@ -1,8 +1,10 @@
 """Offset trim figures from a trim testbench's table of offset against code: every signed code
-(the trim bench), or only +0, +63 and -63 (the trim_ends bench, --ends)."""
+(the trim bench), only +0, +63 and -63 (the trim_ends bench, --ends), or those three at two
+temperatures (the trim_drift bench, --drift)."""
 
 import argparse
 import math
+import os
 import sys
 
 from lsa10.measure import MeasureError, _format, _resolve
@@ -10,14 +12,14 @@ from lsa10.measure import MeasureError, _format, _resolve
 HEADER = ("sign", "magnitude", "offset_mv")
 FULL_SCALE = 63
 
-# The two zeros differ only by leakage into n1 or n1d, and at the cold corners the sign
-# switches' gate current leaves -0 a few tens of nV above +0. Steps against the direction
-# smaller than this are not counted; the bench resolves the offset to about 0.1 uV.
+# The two zeros differ only by the sign switches' leakage into tp and tn, a few tens of nV at the
+# input. Steps against the direction smaller than this are not counted; the bench resolves the
+# offset to about 0.1 uV.
 REVERSE_TOLERANCE_MV = 1e-3
 
 
 def signed_codes():
-    """(sign, magnitude) from -63 through -0 and +0 to +63: sign 1 steers to n1d."""
+    """(sign, magnitude) from -63 through -0 and +0 to +63: sign 1 puts tn above tp."""
     negative = [(1, magnitude) for magnitude in range(FULL_SCALE, -1, -1)]
     positive = [(0, magnitude) for magnitude in range(FULL_SCALE + 1)]
     return negative + positive
@@ -49,7 +51,10 @@ def read_table(path, required=None):
     except (OSError, UnicodeDecodeError) as error:
         reason = getattr(error, "strerror", None) or str(error)
         raise MeasureError(f"{path}: {reason}") from None
+    return _parse_table(text, path, required)
 
+
+def _parse_table(text, path, required):
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
              if line.strip()]
     if not lines:
@@ -108,16 +113,85 @@ def figures(table):
     ] + ends[1:]
 
 
+# trim_drift: run 0 at the corner's temperature, run 1 at the reference
+DRIFT_HEADER = ("run",) + HEADER
+REFERENCE_C = 27.0
+
+
+def read_drift_table(path):
+    """Two trim_ends tables, one for each run of the trim_drift bench."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        reason = getattr(error, "strerror", None) or str(error)
+        raise MeasureError(f"{path}: {reason}") from None
+    if not lines or tuple(lines[0]) != DRIFT_HEADER:
+        raise MeasureError(f"{path}: first line should be '{' '.join(DRIFT_HEADER)}'")
+
+    runs = {}
+    for fields in lines[1:]:
+        if not fields or fields[0] not in ("0", "1"):
+            raise MeasureError(f"{path}: run {fields[0] if fields else ''!r} is neither 0 nor 1")
+        runs.setdefault(int(fields[0]), []).append(" ".join(fields[1:]))
+    tables = []
+    for run in (0, 1):
+        part = f"{path} (run {run})"
+        text = "\n".join([" ".join(HEADER)] + runs.get(run, []))
+        tables.append(_parse_table(text, part, ENDS))
+    return tables
+
+
+def drift_figures(corner, reference, temp_c):
+    """Move of the full-scale trim (+63 and -63, each from +0) between the reference temperature
+    and the corner's, in uV/C per mV of trim at the reference."""
+    span = temp_c - REFERENCE_C
+    if abs(span) < 1.0:
+        raise MeasureError(f"drift: the corner's {temp_c:g} C is the reference temperature")
+    lines = []
+    for code in ((0, FULL_SCALE), (1, FULL_SCALE)):
+        at_corner = corner[code] - corner[0, 0]
+        at_reference = reference[code] - reference[0, 0]
+        if abs(at_reference) < 0.1:
+            raise MeasureError(f"drift: code {code_name(*code)} trims only {at_reference:.3g} mV at {REFERENCE_C:g} C")
+        lines.append(("trim_drift_uv", abs(at_corner - at_reference) * 1e3 / abs(span) / abs(at_reference)))
+    for code in ((0, FULL_SCALE), (1, FULL_SCALE)):
+        name = "plus63" if code[0] == 0 else "minus63"
+        lines.append((f"trim_{name}_mv", corner[code] - corner[0, 0]))
+        lines.append((f"trim_{name}_27c_mv", reference[code] - reference[0, 0]))
+    return lines
+
+
+def corner_temperature(text):
+    if text is None:
+        text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("drift: no temperature given and SIGNOFF_TEMP is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"drift: temperature {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"drift: temperature {text!r} is not finite")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lsa10.trim", description=__doc__)
     parser.add_argument("table", help="the bench's table, relative to $SIGNOFF_DIR if set")
-    parser.add_argument("--ends", action="store_true",
-                        help="the table holds +0, +63 and -63 only; print the range and those offsets")
+    kind = parser.add_mutually_exclusive_group()
+    kind.add_argument("--ends", action="store_true",
+                      help="the table holds +0, +63 and -63 only; print the range and those offsets")
+    kind.add_argument("--drift", action="store_true",
+                      help="the table holds +0, +63 and -63 at the corner and at 27 C; print the drift")
+    parser.add_argument("--temp", help="the corner's temperature in C (default: $SIGNOFF_TEMP)")
     args = parser.parse_args(argv)
 
     path = _resolve(args.table, None)
     try:
-        if args.ends:
+        if args.drift:
+            lines = drift_figures(*read_drift_table(path), corner_temperature(args.temp))
+        elif args.ends:
             lines = end_figures(read_table(path, ENDS))
         else:
             lines = figures(read_table(path))
