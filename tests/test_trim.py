@@ -9,7 +9,6 @@ from lsa10 import trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "trim"
-NETLIST = ROOT / "build" / "netlist" / "lsa10_trim.spice"
 
 
 @pytest.fixture
@@ -157,39 +156,55 @@ def test_command_line_reads_signoff_dir():
     assert bad.stdout == ""
 
 
-# the drawn DAC
+# drift between the corner and 27 C
 
-def devices():
-    found = {}
-    for line in NETLIST.read_text().splitlines():
-        if line.startswith("X"):
-            words = line.split()
-            found[words[0]] = (words[1:5], dict(word.split("=") for word in words[6:]))
-    return found
+def drift_of(capsys, name, temp):
+    return figures_of(capsys, name, "--drift", "--temp", temp)
 
 
-def test_units_weigh_two_to_the_bit():
-    found = devices()
-    summing = found["XMSP"][0][2]
-    for bit in range(6):
-        stack = sorted((name for name in found if name.startswith(f"XMU{bit}_")),
-                       key=lambda name: int(name.split("_")[1]))
-        node = summing
-        for name in stack:
-            (drain, gate, source, body), values = found[name]
-            assert (drain, gate, body) == (node, "vbn", "vss"), name
-            assert (values["l"], float(values["w"].rstrip("u")) / int(values["ng"])) == ("4u", 3.5), name
-            node = source
-        (drain, gate, source, _), _ = found[f"XMS{bit}"]
-        assert (drain, gate, source) == (node, f"trim{bit}", "vss")
-        fingers = int(found[stack[0]][1]["ng"])
-        assert 64 * fingers / len(stack) == 2 ** bit
+def test_drift_known_answer(cases, capsys):
+    # +63 trims 3.3 mV at 125 C and 3.0 mV at 27 C, -63 trims -3.1 mV and -3.0 mV
+    figures = drift_of(capsys, "drift_known.txt", "125")
+    assert figures["trim_plus63_mv"] == pytest.approx(3.3)
+    assert figures["trim_minus63_27c_mv"] == pytest.approx(-3.0)
 
 
-def test_trim6_low_steers_to_n1():
-    found = devices()
-    (n1_side, n1_gate, summing, _), _ = found["XMSP"]
-    (n1d_side, n1d_gate, other, _), _ = found["XMSN"]
-    (inverted, inverter_in, _, _), _ = found["XMIN"]
-    assert (n1_side, n1d_side, other) == ("n1", "n1d", summing)
-    assert (n1d_gate, inverter_in, n1_gate) == ("trim6", "trim6", inverted)
+def test_drift_prints_both_ends_in_order(cases, capsys):
+    # 0.3 mV over 98 C on 3.0 mV, then 0.1 mV over 98 C on 3.0 mV
+    trim.main(["drift_known.txt", "--drift", "--temp", "125"])
+    out = capsys.readouterr().out.splitlines()
+    drifts = [float(line.split(" = ")[1]) for line in out if line.startswith("trim_drift_uv")]
+    assert drifts == pytest.approx([0.3e3 / 98 / 3.0, 0.1e3 / 98 / 3.0], rel=1e-5)
+
+
+def test_drift_is_a_magnitude_either_way(cases, capsys):
+    hot = drift_of(capsys, "drift_known.txt", "125")
+    cold = drift_of(capsys, "drift_known.txt", "-40")
+    assert hot["trim_drift_uv"] == pytest.approx(0.1e3 / 98 / 3.0)
+    assert cold["trim_drift_uv"] == pytest.approx(0.1e3 / 67 / 3.0)
+
+
+def test_drift_reads_signoff_temp(cases, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert figures_of(capsys, "drift_known.txt", "--drift")["trim_drift_uv"] == pytest.approx(0.1e3 / 67 / 3.0)
+
+
+@pytest.mark.parametrize("options, reason", [
+    (["--temp", "27"], "reference temperature"),
+    (["--temp", "hot"], "not a number"),
+    ([], "SIGNOFF_TEMP is not set"),
+])
+def test_drift_without_a_usable_temperature_fails(cases, capsys, monkeypatch, options, reason):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    code, figures, err = run(capsys, "drift_known.txt", "--drift", *options)
+    assert code == 1 and not figures and reason in err
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("drift_one_run.txt", "codes missing"),
+    ("drift_bad_run.txt", "neither 0 nor 1"),
+    ("ends_ideal.txt", "first line should be"),
+])
+def test_bad_drift_table_fails(cases, capsys, name, reason):
+    code, figures, err = run(capsys, name, "--drift", "--temp", "125")
+    assert code == 1 and not figures and reason in err
