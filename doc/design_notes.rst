@@ -650,8 +650,9 @@ crossings``, extracted):
 lsa10_ctrl synthesis
 --------------------
 
-Yosys maps lsa10_ctrl to the kit's standard cells (``make ctrl-synth``, typical Liberty): 255
-cells, 4314 µm², with 46 flip-flops and one sg13g2_lgcp_1 clock gate (243 cells and 43 flip-flops
-before the trim's own settle count widened the counter to 10 bits). The testbench passes on the
-synthesised netlist too. Its power report with en low comes with the OpenROAD flow, which is not
+Yosys maps lsa10_ctrl to the kit's standard cells (``make ctrl-synth``, typical Liberty): 243
+cells, 4098 µm², with 43 flip-flops and one sg13g2_lgcp_1 clock gate. The first trim DAC's own
+settle count had widened the counter to 10 bits (255 cells, 46 flip-flops); the string DAC needs
+no count of its own, and the counter is back to 7 bits. The testbench passes on the synthesised
+netlist too. Its power report with en low comes with the OpenROAD flow, which is not
 built yet (``signoff/pending``).

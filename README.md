@@ -12,8 +12,8 @@ lsa10 is the low-side current-sense front end of the load-current monitor in a b
  sensen ── u ── na ── u ── nb ── 20 u ──────────────────────────────────────┘
                           Cm1a: n1 to out   Cm2: n2 to out   Cm1b: cb to out (lsa10_cmsw)
  lsa10_cmsw: cb to n1 (cmb), to out (cmo) or to a replica of n1 (cmbp)
- lsa10_trim: sign-magnitude current DAC from n1 or n1d, on vbn
- ibias ── lsa10_bias ── vbp, vbn ──> stages 1 and 2, trim DAC, replica
+ vref ── lsa10_trim: 128-segment string, six-level tree, sign cross ── tp, tn ──> nulling pair in stage 1
+ ibias ── lsa10_bias ── vbp, vbn ──> stages 1 and 2, nulling pair, replica
 ```
 
 | Port | Direction | Range | Description |
@@ -38,17 +38,17 @@ The network gives out = vref + G (sensep - sensen). Each side is one string of 2
 
 At gain 21 the feedback factor halves (1/22), so with the same Miller capacitor the loop crossover and the bandwidth halve too. Cm1 is therefore split: Cm1a (1.85 pF) stays in lsa10_amp, and Cm1b (1.75 pF, in lsa10_cmsw) joins it on n1 at gain 10 and leaves the loop at gain 21. Out of the loop, Cm1b is held with both plates on out by a transmission gate (cmo), so it carries no charge and cannot pull its top plate below ground when out falls. Before it rejoins, its top plate is charged to a replica of n1's voltage (cmbp), one finger of the stage-1 mirror as a diode on 2.8 µA from vbp. The top plate is never tied to n1d, whose current the mirror copies, inverted, into n1. `make sizing` chooses Cm1a as the largest capacitor whose numerical loop at tt and β = 1/22 keeps 2.55 MHz of closed-loop bandwidth (`sizing/nmcf_split.toml`), a target set so that the transistors keep at least 1.6 MHz at ss_hot and 55° of phase margin at gain 21 (1.638 MHz and 55.26° in `make results`, extracted amplifier; design notes, "Cm1a and Cm1b").
 
-The trim DAC sinks a binary-weighted current from n1 or from n1d by its sign bit, from NMOS units on vbn switched at their sources. With en low, vbp is pulled to vdd and the bench current to vss, which cuts every tail, the trim DAC and the replica, n2 is pulled to vdd so that the output PMOS is off, and out is held at vss.
+The offset is trimmed by a nulling pair in stage 1: a second PMOS pair with its own tail from vbp, at 1/33 of the main pair's width and tail current at the same lengths, with its drains on n1 and n1d beside the main pair's. Both pairs run at one current density, so the nulling pair's gm is gm1/33 over process, supply and temperature, and a voltage tp - tn on its gates acts as an input offset of (tp - tn)/33. lsa10_trim makes tp - tn from vref: a string of 128 equal rppd segments from vref to a foot switch, a six-level NMOS tree that picks one of 64 taps at m·vref/64 above the foot (trim5 ... trim0), and a sign cross (trim6) that puts the tap on tp and the foot on tn or the reverse. The input-referred step is 1.1·vref/(64·33), about 52 µV at gain 10 and the same number of codes at gain 21, and the range is ±63 steps, about ±3.2 mV. The trim moves only with vref and with the nulling pair's linearity, and it settles within a few hundred nanoseconds, because the tree drives only the nulling pair's gates. With en low, vbp is pulled to vdd and the bench current to vss, which cuts every tail, the nulling pair and the replica, the trim string's foot switch opens so that it draws nothing from vref, n2 is pulled to vdd so that the output PMOS is off, and out is held at vss.
 
-lsa10_ctrl sequences the modes on the power-management chip's clock (1 MHz to 20 MHz). It synchronises en_req, g21_req and trim_load with two flip-flops each and changes one analog control per clock, so the taps switch make-before-break and Cm1b's switches break-before-make. ready falls one clock before a control moves, and rises once every control has been steady for SETTLE_CYCLES after a gain change, for TRIM_SETTLE_CYCLES after a trim load, and for WAKE_CYCLES after en rises (TRIM_SETTLE_CYCLES if that is longer and the code is not zero). The trim DAC is the slow one: its long unit stacks took up to 9.6 µs (ss_hot) to come within 0.6 mV at the output after a change of code, in transients of the front end with the extracted amplifier and the schematic DAC run outside the benches (design notes, "Trim DAC settling"). A request that arrives during a sequence is served after it, in order of arrival, except a falling en_req, which drops en and ready on the next clock and then returns the other controls to their reset state. With en low, the clock is gated everywhere but the en_req synchroniser, which is 2 of the 46 flip-flops. Its counts are parameters; the defaults below are for 20 MHz.
+lsa10_ctrl sequences the modes on the power-management chip's clock (1 MHz to 20 MHz). It synchronises en_req, g21_req and trim_load with two flip-flops each and changes one analog control per clock, so the taps switch make-before-break and Cm1b's switches break-before-make. ready falls one clock before a control moves, and rises once every control has been steady for SETTLE_CYCLES after a gain change or a trim load, and for WAKE_CYCLES after en rises. A request that arrives during a sequence is served after it, in order of arrival, except a falling en_req, which drops en and ready on the next clock and then returns the other controls to their reset state. With en low, the clock is gated everywhere but the en_req synchroniser, which is 2 of the 43 flip-flops. Its counts are parameters; the defaults below are for 20 MHz.
 
 | Sequence | Steps, at least one clock each |
 |---|---|
 | reset (rst_n low) | en 0, tap10 1, tap21 0, cmb 1, cmo 0, cmbp 0, trim 0, ready 0 |
-| wake-up | en 1 with trim from trim_req, ready 1 after WAKE_CYCLES (100), or after TRIM_SETTLE_CYCLES if longer and the code is not zero |
+| wake-up | en 1 with trim from trim_req, ready 1 after WAKE_CYCLES (100) |
 | gain 10 to 21 | ready 0, tap21 1, tap10 0, cmb 0, cmo 1, ready 1 after SETTLE_CYCLES (40) |
 | gain 21 to 10 | ready 0, cmo 0, cmbp 1 for PRECHARGE_CYCLES (8), cmbp 0, cmb 1, tap10 1, tap21 0, ready 1 after SETTLE_CYCLES |
-| trim load | ready 0, new code, ready 1 after TRIM_SETTLE_CYCLES (600) |
+| trim load | ready 0, new code, ready 1 after SETTLE_CYCLES |
 | power-down (en_req low) | en 0 and ready 0, then cmo, cmbp and trim 0, then cmb 1, tap10 1, tap21 0 |
 
 | lsa10_ctrl port | Direction | Description |
@@ -62,7 +62,7 @@ lsa10_ctrl sequences the modes on the power-management chip's clock (1 MHz to 20
 | en, tap21, tap10, cmb, cmo, cmbp, trim[6:0] | output | to the front end's ports of the same names |
 | ready | output | out is valid for the ADC |
 
-`rtl/lsa10_ctrl.sv` is checked by its self-checking Icarus testbench (`tests/rtl/lsa10_ctrl_tb.sv`: every sequence, 1000 seeded random requests with overlaps in both orders, the invariants and a reference model at every clock, and a reset test that fails on any unknown output) and synthesised by Yosys to the kit's standard cells (`make ctrl-synth`: 255 cells, 4314 µm², 46 flip-flops and one sg13g2_lgcp_1 clock gate, typical Liberty). `benches/cosim.sp` runs the same RTL inside ngspice through d_cosim against the transistor front end at every corner.
+`rtl/lsa10_ctrl.sv` is checked by its self-checking Icarus testbench (`tests/rtl/lsa10_ctrl_tb.sv`: every sequence, 1000 seeded random requests with overlaps in both orders, the invariants and a reference model at every clock, and a reset test that fails on any unknown output) and synthesised by Yosys to the kit's standard cells (`make ctrl-synth`: 243 cells, 4098 µm², 43 flip-flops and one sg13g2_lgcp_1 clock gate, typical Liberty). `benches/cosim.sp` runs the same RTL inside ngspice through d_cosim against the transistor front end at every corner.
 
 ## Results
 
