@@ -393,6 +393,24 @@ def on_resistance(plus, minus, current):
     return float(np.max(resistance))
 
 
+# bias copies
+
+def copy_ratios(currents, reference, ratios):
+    """Each copy's current over the reference current times its design ratio."""
+    if len(currents) != len(ratios) or not currents:
+        raise MeasureError(f"bias: {len(currents)} copies but {len(ratios)} design ratios")
+    if not (math.isfinite(reference) and reference > 0):
+        raise MeasureError(f"bias: reference current must be positive, got {reference}")
+    copies = []
+    for current, ratio in zip(currents, ratios):
+        if not (math.isfinite(ratio) and ratio > 0):
+            raise MeasureError(f"bias: design ratio must be positive, got {ratio}")
+        if not current > 0:
+            raise MeasureError(f"bias: copy current {current:g} A does not flow the designed way")
+        copies.append(current / (reference * ratio))
+    return copies
+
+
 # ready
 
 def ready_errors(time, out, ready, final=0.5e-6, events=()):
@@ -457,6 +475,20 @@ def _times(text):
     if not all(math.isfinite(value) for value in values):
         raise argparse.ArgumentTypeError(f"non-finite time in {text!r}")
     return values
+
+
+def _names(text):
+    names = [name for name in text.split(",") if name]
+    if not names:
+        raise argparse.ArgumentTypeError(f"expected comma-separated column names, got {text!r}")
+    return names
+
+
+def _ratios(text):
+    try:
+        return [float(field) for field in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected comma-separated ratios, got {text!r}") from None
 
 
 def _windows(text):
@@ -595,13 +627,27 @@ def _run_switches(args):
     for name in CB_SWITCHES:
         plus, minus = (read_wrdata(_resolve(f"sw_{name}_{sign}.txt", args.dir)) for sign in ("1", "-1"))
         resistance = on_resistance(plus["plate"] - plus["node"], minus["plate"] - minus["node"], args.current)
-        lines += [(f"r_{name}_ohm", resistance), ("r_cb_ohm", resistance)]
+        lines += [(f"r_{name}_ohm", resistance), (args.cb_figure, resistance)]
+    if args.cb_only:
+        return lines
     for name in KELVIN_SWITCHES:
         plus, minus = (read_wrdata(_resolve(f"kelvin_{name}_{sign}.txt", args.dir)) for sign in ("1", "-1"))
         worst = max(on_resistance(plus[pin] - plus[tap], minus[pin] - minus[tap], args.kelvin_current)
                     for pin, tap in (("inp", "tapp"), ("inn", "tapn")))
         lines += [(f"r_{name}_ohm", worst), ("r_tap_ohm", worst)]
     return lines
+
+
+def _run_bias(args):
+    waves = read_wrdata(_resolve(args.file, args.dir))
+    currents = []
+    for name in args.columns:
+        column = waves[name]
+        if column.size != 1:
+            raise MeasureError(f"{args.file}: column {name!r} holds {column.size} values, "
+                               "one operating point is expected")
+        currents.append(float(column[0]))
+    return [("copy", copy) for copy in copy_ratios(currents, args.reference, args.ratios)]
 
 
 def _run_ready(args):
@@ -674,7 +720,18 @@ def _parser():
     switches = kinds.add_parser("switches", parents=[common])
     switches.add_argument("--current", type=float, default=1e-6, help="test current of Cm1b's switches, A")
     switches.add_argument("--kelvin-current", type=float, default=10e-6, help="test current of the taps, A")
+    switches.add_argument("--cb-figure", default="r_cb_ohm",
+                          help="name printed again beside each of Cm1b's switches")
+    switches.add_argument("--cb-only", action="store_true", help="Cm1b's switches alone, no Kelvin taps")
     switches.set_defaults(run=_run_switches)
+
+    bias = kinds.add_parser("bias", parents=[common])
+    bias.add_argument("file")
+    bias.add_argument("--columns", type=_names, default=["pmos", "nmos"],
+                      help="copy currents in the file, each positive in its designed direction")
+    bias.add_argument("--reference", type=float, required=True, help="bench current, A")
+    bias.add_argument("--ratios", type=_ratios, required=True, help="design ratio of each copy")
+    bias.set_defaults(run=_run_bias)
 
     # |out - final| at each rising edge of ready
     window = argparse.ArgumentParser(add_help=False)

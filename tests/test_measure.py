@@ -631,6 +631,79 @@ def test_cli_switches_missing_run_fails(capsys, tmp_path):
     assert "sw_cmo_-1.txt" in err
 
 
+def test_cli_switches_cb_only(capsys, tmp_path):
+    write_switch_runs(tmp_path, cb=(900.0, 300.0, 600.0))
+    for path in tmp_path.glob("kelvin_*.txt"):
+        path.unlink()
+    code, figures, _ = cli(capsys, "switches", "--dir", tmp_path, "--cb-only", "--cb-figure", "ron_ohm")
+    assert code == 0
+    assert [name for name, _ in figures] == ["r_cmb_ohm", "ron_ohm", "r_cmo_ohm", "ron_ohm", "r_cmbp_ohm", "ron_ohm"]
+    assert [value for name, value in figures if name == "ron_ohm"] == pytest.approx([1350, 450, 900])
+
+
+def test_cli_switches_cb_only_swapped_signs_fail(capsys, tmp_path):
+    write_switch_runs(tmp_path)
+    plus, minus = tmp_path / "sw_cmbp_1.txt", tmp_path / "sw_cmbp_-1.txt"
+    text = plus.read_text()
+    plus.write_text(minus.read_text())
+    minus.write_text(text)
+    code, figures, err = cli(capsys, "switches", "--dir", tmp_path, "--cb-only")
+    assert (code, figures) == (1, [])
+    assert "swapped" in err
+
+
+# bias copies
+
+def test_copy_ratios_known_answer():
+    assert measure.copy_ratios([10.4e-6, 9.9e-6], 10e-6, [1, 1]) == pytest.approx([1.04, 0.99])
+    # a copy drawn at twice the unit is judged against twice the bench current
+    assert measure.copy_ratios([20.8e-6, 9.9e-6], 10e-6, [2, 1]) == pytest.approx([1.04, 0.99])
+    assert measure.copy_ratios([10.4e-6], 10e-6, [2]) == pytest.approx([0.52])
+
+
+@pytest.mark.parametrize("currents, reference, ratios", [
+    ([-10e-6, 10e-6], 10e-6, [1, 1]),
+    ([10e-6, 0.0], 10e-6, [1, 1]),
+    ([10e-6, 10e-6], 10e-6, [1]),
+    ([], 10e-6, []),
+    ([10e-6], 0.0, [1]),
+    ([10e-6], 10e-6, [float("nan")]),
+])
+def test_copy_ratios_bad_inputs_raise(currents, reference, ratios):
+    with pytest.raises(MeasureError):
+        measure.copy_ratios(currents, reference, ratios)
+
+
+def test_cli_bias_in_column_order(cases, capsys):
+    code, figures, _ = cli(capsys, "bias", "bias_copies.txt", "--reference", "10e-6", "--ratios", "1,1")
+    assert code == 0
+    assert figures == [("copy", pytest.approx(1.04)), ("copy", pytest.approx(0.99))]
+    code, figures, _ = cli(capsys, "bias", "bias_copies.txt", "--reference", "10e-6", "--ratios", "1,1",
+                           "--columns", "nmos,pmos")
+    assert code == 0
+    assert figures == [("copy", pytest.approx(0.99)), ("copy", pytest.approx(1.04))]
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("bias_nmos_reversed.txt", "designed way"),
+    ("bias_two_points.txt", "one operating point"),
+    ("bias_missing.txt", "bias_missing.txt"),
+    ("bad_nan.txt", "not a finite number"),
+    ("empty.txt", "empty file"),
+])
+def test_cli_bias_bad_file_fails(cases, capsys, name, reason):
+    code, figures, err = cli(capsys, "bias", name, "--reference", "10e-6", "--ratios", "1,1")
+    assert (code, figures) == (1, [])
+    assert reason in err
+
+
+def test_cli_bias_missing_column_fails(cases, capsys):
+    code, figures, err = cli(capsys, "bias", "bias_copies.txt", "--reference", "10e-6", "--ratios", "1",
+                             "--columns", "pmos_copy")
+    assert (code, figures) == (1, [])
+    assert "pmos_copy" in err
+
+
 # ready
 
 READY_TIME = np.linspace(0, 20e-6, 20001)

@@ -126,6 +126,20 @@ def dc_cases():
     return cases
 
 
+def bias_cases():
+    # One operating point, as ngspice writes it after op: the scale column, then the copies.
+    def point(pmos, nmos):
+        return wrdata(["vdd", "pmos", "nmos"], [np.array([1.2]), np.array([pmos]), np.array([nmos])])
+
+    return {
+        "bias_copies.txt": point(10.4e-6, 9.9e-6),
+        "bias_nmos_reversed.txt": point(10.4e-6, -9.9e-6),
+        "bias_two_points.txt": wrdata(["vdd", "pmos", "nmos"],
+                                      [np.array([1.2, 1.3]), np.array([10.4e-6, 10.5e-6]),
+                                       np.array([9.9e-6, 9.8e-6])]),
+    }
+
+
 def broken_cases():
     # Four rows of the 2 MHz pole, each copy spoiled in one place.
     freq = decades(3, 8)[:4]
@@ -171,7 +185,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     texts = value_files()
-    for group in (ac_cases, loop_cases, step_cases, sense_cases, dc_cases, broken_cases):
+    for group in (ac_cases, loop_cases, step_cases, sense_cases, dc_cases, bias_cases, broken_cases):
         texts.update({name: join(*table) for name, table in group().items()})
     for name, text in sorted(texts.items()):
         (folder / name).write_text(text, encoding="ascii", newline="\n")
