@@ -1,4 +1,4 @@
-"""Latch-up tie distance and wide-metal spacing of a drawn lsa10 cell."""
+"""Latch-up tie distance, wide-metal spacing and feed resistance of a drawn lsa10 cell."""
 
 import argparse
 import math
@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass
 
 import klayout.db as db
+import numpy as np
 
 # GDS layer and datatype
 ACTIV = (1, 0)
@@ -225,18 +226,363 @@ def check(drawing):
     return [check_lu_b(drawing)] + [check_wide(drawing, rule) for rule in WIDE_RULES]
 
 
+# Feed resistance (design review T2)
+
+# Wiring in series with a precise resistor is invisible to a capacitance-only extraction, so we
+# measure it from the drawing: the wiring of a pin's net is cut into square cells, each layer
+# with its sheet resistance and each via cut with its own, and the network from the pin box to
+# the resistor head is solved. The head's own contact row is left out, since the resistor model
+# carries its head resistance and every head is drawn alike.
+
+# Sheet resistance (ohm per square) and cut resistance (ohm per cut) at the high end, as in the
+# kit's Magic extraction rules after the SG13G2 Process Specification. A cut joins the conductor
+# of its index and the next one.
+CONDUCTORS = (
+    ("Metal1", (8, 0), 0.135),
+    ("Metal2", (10, 0), 0.103),
+    ("Metal3", (30, 0), 0.103),
+    ("Metal4", (50, 0), 0.103),
+    ("Metal5", (67, 0), 0.103),
+)
+CUTS = (
+    ("Via1", (19, 0), 20.0),
+    ("Via2", (29, 0), 20.0),
+    ("Via3", (49, 0), 20.0),
+    ("Via4", (66, 0), 20.0),
+)
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+RESISTOR_CELLS = "rppd*"
+MESH_UM = 0.05
+
+# A cell less filled than this carries no current, and one at least half inside a pin box or a
+# head is part of that terminal.
+MIN_FILL = 0.01
+TERMINAL_FILL = 0.5
+SOLVER_TOLERANCE = 1e-12
+
+
+@dataclass
+class Feed:
+    pin: str
+    ohm: float
+    layers: list
+    cuts: dict
+    head: tuple
+    tap: str = ""
+
+    def line(self):
+        cuts = ", ".join(f"{name} {count}" for name, count in self.cuts.items() if count) or "no cuts"
+        x, y = self.head
+        resistor = f"R1 ({self.pin} to {self.tap})" if self.tap else "the resistor"
+        return (f"feed {self.pin}: {self.ohm:.4f} ohm from the pin to the head of {resistor} at ({x:.2f}, {y:.2f}) um, "
+                f"on {' and '.join(self.layers)}, {cuts}")
+
+
+def subcircuit_devices(path, cell):
+    """(model, nets) of each subcircuit instance inside .subckt cell of a SPICE netlist."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LayoutError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    devices = None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            devices = []
+        elif keyword == ".ends" and devices is not None:
+            return devices
+        elif devices is not None and keyword.startswith("x"):
+            fields = [word for word in words[1:] if "=" not in word]
+            if len(fields) < 2:
+                raise LayoutError(f"{path}: cannot read the instance line {line.strip()!r}")
+            devices.append((fields[-1].lower(), fields[:-1]))
+    raise LayoutError(f"{path}: no complete .subckt {cell}")
+
+
+def r1_tap(devices, pin):
+    """The far end of the one resistor on a pin, which must carry a switch: R1 and its tap."""
+    resistors = [nets for model, nets in devices if model == "rppd" and pin in nets[:2] and nets[0] != nets[1]]
+    if len(resistors) != 1:
+        raise LayoutError(f"the netlist has {len(resistors)} resistors on {pin}, so R1 is not found")
+    tap = next(net for net in resistors[0][:2] if net != pin)
+    if not any(model != "rppd" and tap in nets for model, nets in devices):
+        raise LayoutError(f"the resistor on {pin} ends on {tap}, which has no switch, so it is not R1")
+    return tap
+
+
+def _layer_region(drawing, layer, resistors):
+    """Shapes of a layer in the whole cell, either without or only inside the resistor cells."""
+    index = drawing.layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    shapes = db.RecursiveShapeIterator(drawing.layout, drawing.cell, index)
+    if resistors:
+        shapes.unselect_all_cells()
+        shapes.select_cells(RESISTOR_CELLS)
+    else:
+        shapes.unselect_cells(RESISTOR_CELLS)
+    return db.Region(shapes)
+
+
+def _pin(drawing, pin, step_um):
+    """Conductor index of a pin's label and the box that it labels."""
+    found = []
+    for index, (_, layer, _) in enumerate(CONDUCTORS):
+        texts = drawing.layout.find_layer(layer[0], TEXT_DATATYPE)
+        if texts is None:
+            continue
+        for shape in drawing.cell.shapes(texts).each():
+            if shape.is_text() and shape.text_string == pin:
+                found.append((index, shape.text_pos))
+    if not found:
+        raise LayoutError(f"no pin {pin} labelled on metal in {drawing.cell.name}")
+    if len(found) > 1:
+        raise LayoutError(f"pin {pin} is labelled {len(found)} times in {drawing.cell.name}")
+
+    index, point = found[0]
+    layer = CONDUCTORS[index][1]
+    boxes = drawing.layout.find_layer(layer[0], PIN_DATATYPE)
+    # without a pin box, a spot that holds at least one whole cell
+    spot = db.Box(point, point).enlarged(drawing.to_dbu(step_um))
+    if boxes is not None:
+        for shape in drawing.cell.shapes(boxes).each():
+            if shape.bbox().contains(point):
+                spot = shape.bbox()
+                break
+    return index, db.Region(spot)
+
+
+def _flood(wiring, cuts, start_index, seed):
+    """The pin's net, layer by layer, and the cuts that join it."""
+    net = [db.Region() for _ in wiring]
+    net[start_index] = wiring[start_index].interacting(seed)
+    joined = [db.Region() for _ in cuts]
+    while True:
+        before = [region.area() for region in net]
+        for index, cut in enumerate(cuts):
+            joined[index] = cut.interacting(net[index]) + cut.interacting(net[index + 1])
+            net[index] = wiring[index].interacting(joined[index]) + net[index]
+            net[index + 1] = wiring[index + 1].interacting(joined[index]) + net[index + 1]
+        for region in net:
+            region.merge()
+        if [region.area() for region in net] == before:
+            break
+    joined = [cut.interacting(net[index]).interacting(net[index + 1]) for index, cut in enumerate(cuts)]
+    return net, joined
+
+
+class Mesh:
+    """Square cells over the bounding box of a net, one grid for every layer."""
+
+    def __init__(self, drawing, box, step_um):
+        self.step = drawing.to_dbu(step_um)
+        self.origin = db.Point(box.left - self.step, box.bottom - self.step)
+        self.columns = box.width() // self.step + 3
+        self.rows = box.height() // self.step + 3
+
+    def fill(self, region):
+        """Fraction of each cell that region covers, rows by columns."""
+        area = region.rasterize(self.origin, db.Vector(self.step, self.step), self.columns, self.rows)
+        return np.array(area, dtype=float).reshape(self.rows, self.columns) / self.step ** 2
+
+    def box_fill(self, box):
+        """Fraction of each cell that a box covers, from its overlap along each axis."""
+        edges_x = self.origin.x + self.step * np.arange(self.columns + 1)
+        edges_y = self.origin.y + self.step * np.arange(self.rows + 1)
+        along_x = np.clip(np.minimum(edges_x[1:], box.right) - np.maximum(edges_x[:-1], box.left), 0, None)
+        along_y = np.clip(np.minimum(edges_y[1:], box.top) - np.maximum(edges_y[:-1], box.bottom), 0, None)
+        return np.outer(along_y, along_x) / self.step ** 2
+
+
+def _solve(count, edges, source, sink):
+    """Current from the source nodes at 1 V into the sink nodes at 0 V."""
+    first, second, conductance = edges
+    is_source = np.zeros(count, dtype=bool)
+    is_source[source] = True
+    fixed = is_source.copy()
+    fixed[sink] = True
+    free = ~fixed
+
+    # Jacobi-preconditioned conjugate gradients on the free nodes
+    diagonal = np.bincount(first, conductance, count) + np.bincount(second, conductance, count)
+    inner = free[first] & free[second]
+    a, b, g = first[inner], second[inner], conductance[inner]
+
+    def apply(x):
+        return diagonal * x - np.bincount(a, g * x[b], count) - np.bincount(b, g * x[a], count)
+
+    rhs = np.bincount(first, conductance * is_source[second], count) \
+        + np.bincount(second, conductance * is_source[first], count)
+    rhs[fixed] = 0.0
+    scale = np.where(free & (diagonal > 0), diagonal, 1.0)
+    x = np.zeros(count)
+    residual = rhs.copy()
+    z = residual / scale
+    direction = z.copy()
+    rz = residual @ z
+    limit = SOLVER_TOLERANCE * max(np.sqrt(rhs @ rhs), 1e-300)
+    for _ in range(20 * count + 100):
+        if np.sqrt(residual @ residual) <= limit:
+            break
+        product = apply(direction)
+        product[fixed] = 0.0
+        step = rz / (direction @ product)
+        x += step * direction
+        residual -= step * product
+        z = residual / scale
+        rz, previous = residual @ z, rz
+        direction = z + (rz / previous) * direction
+    else:
+        raise LayoutError("the feed's resistor network did not converge")
+
+    potential = np.where(is_source, 1.0, np.where(fixed, 0.0, x))
+    out_of_source = is_source[first] != is_source[second]
+    return float(np.sum(conductance[out_of_source] *
+                        np.abs(potential[first[out_of_source]] - potential[second[out_of_source]])))
+
+
+def feed_resistance(drawing, pin, step_um=MESH_UM):
+    """Series resistance from a pin's label to the one resistor head that its wiring reaches."""
+    wiring = [_layer_region(drawing, layer, False).merged() for _, layer, _ in CONDUCTORS]
+    heads = [_layer_region(drawing, layer, True).merged() for _, layer, _ in CONDUCTORS]
+    cuts = [_layer_region(drawing, layer, False) for _, layer, _ in CUTS]
+
+    start, spot = _pin(drawing, pin, step_um)
+    if wiring[start].interacting(spot).is_empty():
+        raise LayoutError(f"pin {pin} is not on {CONDUCTORS[start][0]}")
+    net, joined = _flood(wiring, cuts, start, spot)
+
+    # the one head that the net reaches
+    touched = [head.interacting(region) for head, region in zip(heads, net)]
+    footprint = db.Region()
+    for head in heads:
+        footprint += head
+    footprint.merge()
+    reached = db.Region()
+    for region in touched:
+        reached += region
+    reached = footprint.interacting(reached)
+    if reached.is_empty():
+        raise LayoutError(f"no path from pin {pin} to a resistor head")
+    if reached.count() > 1:
+        raise LayoutError(f"pin {pin} reaches {reached.count()} resistor heads, not only its own")
+
+    box = db.Box()
+    for region in net:
+        box += region.bbox()
+    mesh = Mesh(drawing, box, step_um)
+
+    # nodes: every cell of every layer that the net covers
+    fills = [mesh.fill(region) if not region.is_empty() else np.zeros((mesh.rows, mesh.columns)) for region in net]
+    numbers = []
+    count = 0
+    for fill in fills:
+        number = np.full(fill.shape, -1)
+        inside = fill > MIN_FILL
+        number[inside] = count + np.arange(np.count_nonzero(inside))
+        count += np.count_nonzero(inside)
+        numbers.append(number)
+
+    first, second, conductance = [], [], []
+    for (_, _, sheet), fill, number in zip(CONDUCTORS, fills, numbers):
+        for axis in (0, 1):
+            here = np.delete(fill, -1, axis)
+            there = np.delete(fill, 0, axis)
+            a = np.delete(number, -1, axis)
+            b = np.delete(number, 0, axis)
+            both = (a >= 0) & (b >= 0)
+            # two half cells in series, each of sheet / fill
+            g = 2.0 / sheet * here[both] * there[both] / (here[both] + there[both])
+            first.append(a[both])
+            second.append(b[both])
+            conductance.append(g)
+
+    used = {}
+    for index, ((name, _, ohm), region) in enumerate(zip(CUTS, joined)):
+        used[name] = region.count()
+        for polygon in region.each():
+            cover = mesh.box_fill(polygon.bbox())
+            lower, upper = numbers[index], numbers[index + 1]
+            both = (cover > 0) & (lower >= 0) & (upper >= 0)
+            if not both.any():
+                continue
+            share = cover[both] / cover[both].sum()
+            first.append(lower[both])
+            second.append(upper[both])
+            conductance.append(share / ohm)
+
+    source = numbers[start][(mesh.fill(spot) >= TERMINAL_FILL) & (numbers[start] >= 0)]
+    sink = []
+    for head, number in zip(heads, numbers):
+        region = head.interacting(reached)
+        if not region.is_empty():
+            sink.append(number[(mesh.fill(region) >= TERMINAL_FILL) & (number >= 0)])
+    sink = np.concatenate(sink) if sink else np.array([], dtype=int)
+    if source.size == 0:
+        raise LayoutError(f"pin {pin}: its box holds no whole cell of {step_um:g} um")
+    if sink.size == 0:
+        raise LayoutError(f"pin {pin}: the wiring overlaps the resistor head by less than a cell of {step_um:g} um")
+
+    centre = reached.bbox().center()
+    layers = [name for (name, _, _), region in zip(CONDUCTORS, net) if not region.is_empty()]
+    feed = Feed(pin, 0.0, layers, used, (drawing.to_um(centre.x), drawing.to_um(centre.y)))
+
+    # a pin drawn on the head itself has no feed
+    if np.intersect1d(source, sink).size:
+        return feed
+    edges = (np.concatenate(first), np.concatenate(second), np.concatenate(conductance))
+    current = _solve(count, edges, source, sink)
+    if not current > 0:
+        raise LayoutError(f"pin {pin}: the wiring does not join the pin box to the resistor head")
+    feed.ohm = 1.0 / current
+    return feed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lsa10.layout_rules",
-                                     description="LU.b and wide-metal spacing on an SG13G2 GDS")
+                                     description="LU.b and wide-metal spacing on an SG13G2 GDS, "
+                                                 "or the series resistance of pins' feeds")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check, the single top cell by default")
+    parser.add_argument("--feed", nargs="+", metavar="PIN",
+                        help="measure the wiring from each pin to its resistor head instead")
+    parser.add_argument("--figure", default="rnet_feed_ohm", help="name of the printed feed figure")
+    parser.add_argument("--mesh", type=float, default=MESH_UM, help="cell size of the feed mesh in um")
+    parser.add_argument("--netlist", help="the cell's extracted netlist, to check that each feed "
+                                          "reaches R1: one resistor whose far end carries a switch")
     args = parser.parse_args(argv)
 
     try:
         drawing = Drawing(args.gds, args.cell)
+        if args.feed:
+            feeds = [feed_resistance(drawing, pin, args.mesh) for pin in args.feed]
+        if args.feed and args.netlist:
+            devices = subcircuit_devices(args.netlist, drawing.cell.name)
+            for feed in feeds:
+                feed.tap = r1_tap(devices, feed.pin)
     except LayoutError as error:
         print(f"layout rules: {error}", file=sys.stderr)
         return 2
+
+    # A feed over its limit is the specification row's to judge, so it still exits 0.
+    if args.feed:
+        for feed in feeds:
+            print(feed.line())
+        for feed in feeds:
+            print(f"{args.figure} = {feed.ohm:.6g}")
+        return 0
 
     results = check(drawing)
     for result in results:

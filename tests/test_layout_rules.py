@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -360,3 +361,210 @@ def test_drawn_amplifier(capsys):
     assert figure(text, "N+ areas") > 0
     assert figure(text, "ties") > 0
     assert figure(lines["M1.e"][1], "pairs") + figure(lines["Mn.e"][1], "pairs") > 0
+
+
+# feed resistance
+
+METAL1_OHM = 0.135
+METAL2_OHM = 0.103
+VIA1_OHM = 20.0
+HEAD = (-1.0, 0.0, 1.0, 0.4)
+RNET_GDS = ROOT / "build" / "layout" / "lsa10_rnet.gds"
+
+
+def feed_layout(path, feeds, extra=()):
+    """Resistor heads with a straight feed up to a labelled pin each.
+
+    A feed is (pin, x, width, length, metal, cuts): on Metal1 it starts on the head, on Metal2
+    it rises from a Metal1 pad over the head through a row of Via1 cuts. Its pin box is the last
+    um of the feed, so the measured length runs from the head's top edge to the pin box.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    head = layout.create_cell("rppd_unit")
+    head.shapes(layout.layer(*METALS["Metal1"])).insert(db.DBox(*HEAD))
+    for pin, x, width, length, metal, cuts in feeds:
+        top.insert(db.DCellInstArray(head.cell_index(), db.DTrans(db.DVector(x, 0))))
+        number = METALS[metal][0]
+        end = HEAD[3] + length
+        top.shapes(layout.layer(number, 0)).insert(db.DBox(x - width / 2, 0, x + width / 2, end + 1))
+        top.shapes(layout.layer(number, rules.PIN_DATATYPE)).insert(db.DBox(x - width / 2, end, x + width / 2, end + 1))
+        top.shapes(layout.layer(number, rules.TEXT_DATATYPE)).insert(db.DText(pin, db.DTrans(db.DVector(x, end + 0.5))))
+        if metal == "Metal2":
+            top.shapes(layout.layer(*METALS["Metal1"])).insert(db.DBox(x - 1, 0, x + 1, HEAD[3]))
+            for index in range(cuts):
+                left = x - 0.9 + 0.41 * index
+                top.shapes(layout.layer(19, 0)).insert(db.DBox(left, 0.105, left + 0.19, 0.295))
+    for layer, box in extra:
+        top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    layout.write(str(path))
+    return path
+
+
+def feeds(capsys, path, *pins):
+    code = rules.main([str(path), "--feed", *pins])
+    out = capsys.readouterr().out
+    values = [float(line.split(" = ")[1]) for line in out.splitlines() if line.startswith("rnet_feed_ohm = ")]
+    lines = [line for line in out.splitlines() if line.startswith("feed ")]
+    return code, values, lines
+
+
+# The mesh counts half a cell at each terminal, 0.05 um of length in all.
+TERMINAL_UM = 0.05
+
+
+@pytest.mark.parametrize("width, length", [(2.0, 10.0), (1.0, 10.0), (0.3, 5.0), (0.3, 60.0)])
+def test_feed_squares(tmp_path, capsys, width, length):
+    path = feed_layout(tmp_path / "feed.gds", [("sensep", 0.013, width, length, "Metal1", 0)])
+    code, values, lines = feeds(capsys, path, "sensep")
+    assert code == 0
+    assert values == [pytest.approx(METAL1_OHM * (length + TERMINAL_UM) / width, rel=0.005)]
+    assert "on Metal1, no cuts" in lines[0]
+
+
+def test_feed_width_halved_doubles(tmp_path, capsys):
+    wide = feeds(capsys, feed_layout(tmp_path / "wide.gds", [("sensep", 0, 2.0, 8.0, "Metal1", 0)]), "sensep")[1][0]
+    narrow = feeds(capsys, feed_layout(tmp_path / "narrow.gds", [("sensep", 0, 1.0, 8.0, "Metal1", 0)]), "sensep")[1][0]
+    assert narrow / wide == pytest.approx(2.0, rel=0.005)
+
+
+@pytest.mark.parametrize("cuts", [2, 4])
+def test_feed_cuts(tmp_path, capsys, cuts):
+    # the Metal2 current enters at the cuts, 0.2 um above the head's lower edge
+    path = feed_layout(tmp_path / "cuts.gds", [("sensep", 0, 2.0, 10.0, "Metal2", cuts)])
+    code, values, lines = feeds(capsys, path, "sensep")
+    assert code == 0
+    expected = VIA1_OHM / cuts + METAL2_OHM * (10.0 + 0.2) / 2.0
+    assert values == [pytest.approx(expected, rel=0.01)]
+    assert f"Via1 {cuts}" in lines[0]
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 0.5), (0.5, 2.0)])
+def test_two_feeds_in_both_orders(tmp_path, capsys, first, second):
+    path = feed_layout(tmp_path / "two.gds", [("sensep", 0, first, 6.0, "Metal1", 0),
+                                               ("sensen", 20, second, 6.0, "Metal1", 0)])
+    for pins, widths in ((("sensep", "sensen"), (first, second)), (("sensen", "sensep"), (second, first))):
+        code, values, lines = feeds(capsys, path, *pins)
+        assert code == 0
+        assert values == [pytest.approx(METAL1_OHM * (6.0 + TERMINAL_UM) / width, rel=0.005) for width in widths]
+        assert [line.split(":")[0] for line in lines] == [f"feed {pin}" for pin in pins]
+
+
+def test_feed_missing_label_fails(tmp_path, capsys):
+    path = feed_layout(tmp_path / "feed.gds", [("sensep", 0, 2.0, 6.0, "Metal1", 0)])
+    assert rules.main([str(path), "--feed", "sensep", "sensen"]) == 2
+    captured = capsys.readouterr()
+    assert "rnet_feed_ohm" not in captured.out
+    assert "no pin sensen" in captured.err
+
+
+def test_feed_label_off_metal_fails(tmp_path, capsys):
+    path = feed_layout(tmp_path / "feed.gds", [("sensep", 0, 2.0, 6.0, "Metal1", 0)],
+                       extra=[(METALS["Metal2"], (-1, 20, 1, 21))])
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.cell("top").shapes(layout.layer(10, rules.TEXT_DATATYPE)).insert(
+        db.DText("sensen", db.DTrans(db.DVector(0, 30))))
+    layout.write(str(path))
+    assert rules.main([str(path), "--feed", "sensen"]) == 2
+    assert "pin sensen is not on Metal2" in capsys.readouterr().err
+
+
+def test_feed_without_head_fails(tmp_path, capsys):
+    path = feed_layout(tmp_path / "feed.gds", [("sensep", 0, 2.0, 6.0, "Metal1", 0)])
+    layout = db.Layout()
+    layout.read(str(path))
+    for instance in list(layout.cell("top").each_inst()):
+        instance.delete()
+    layout.write(str(path))
+    assert rules.main([str(path), "--cell", "top", "--feed", "sensep"]) == 2
+    captured = capsys.readouterr()
+    assert "rnet_feed_ohm" not in captured.out
+    assert "no path from pin sensep to a resistor head" in captured.err
+
+
+def test_feed_reaching_two_heads_fails(tmp_path, capsys):
+    path = feed_layout(tmp_path / "feed.gds", [("sensep", 0, 2.0, 6.0, "Metal1", 0), ("other", 5, 2.0, 6.0, "Metal1", 0)],
+                       extra=[(METALS["Metal1"], (0, 3, 5, 4))])
+    assert rules.main([str(path), "--feed", "sensep"]) == 2
+    assert "reaches 2 resistor heads" in capsys.readouterr().err
+
+
+def test_feed_through_cut_only_when_both_metals_hold_it(tmp_path, capsys):
+    # a Metal2 feed whose cuts have no Metal1 under them reaches no head
+    path = feed_layout(tmp_path / "feed.gds", [("sensep", 0, 2.0, 6.0, "Metal2", 4)])
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("top")
+    top.shapes(layout.layer(*METALS["Metal1"])).clear()
+    layout.write(str(path))
+    assert rules.main([str(path), "--feed", "sensep"]) == 2
+    assert "no path from pin sensep" in capsys.readouterr().err
+
+
+# the drawn network
+
+def test_drawn_network_feeds(capsys):
+    assert RNET_GDS.is_file(), f"{RNET_GDS} is missing, run make layout"
+    code, values, lines = feeds(capsys, RNET_GDS, "sensep", "sensen")
+    assert code == 0
+    assert len(values) == 2
+    assert all(0.1 < value < 1.0 for value in values)
+
+
+def test_drawn_network_rules(capsys):
+    code, lines = run(capsys, RNET_GDS, "--cell", "lsa10_rnet")
+    assert code == 0
+    assert figure(lines["LU.b"][1], "N+ areas") > 0
+
+
+def test_feed_values_are_the_kits_high_end():
+    # the kit's Magic extraction rules give milliohms, under the high-resistance variants
+    rules_file = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+    text = rules_file.read_text()
+    section = text.split("variants (hrhc),(hrlc)", 1)[1].split("variants", 1)[0]
+    sheet = {int(number): int(value) / 1000 for number, value in
+             re.findall(r"resist \(allm(\d)\)/metal\d\s+(\d+)", section)}
+    cut = {int(number): int(value) / 1000 for number, value in re.findall(r"contact via(\d)\s+(\d+)", section)}
+    for index, (name, _, ohm) in enumerate(rules.CONDUCTORS, 1):
+        assert ohm == sheet[index], name
+    for index, (name, _, ohm) in enumerate(rules.CUTS, 1):
+        assert ohm == cut[index], name
+
+
+# R1 in the extracted netlist
+
+FEED_CASES = ROOT / "tests" / "cases" / "feed"
+
+
+def test_feed_names_r1_from_the_netlist(tmp_path, capsys):
+    path = feed_layout(tmp_path / "feed.gds", [("sensep", 0, 2.0, 6.0, "Metal1", 0)])
+    code = rules.main([str(path), "--cell", "top", "--feed", "sensep", "--netlist", str(FEED_CASES / "top.spice")])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert "head of R1 (sensep to pa)" in out
+    assert "rnet_feed_ohm = " in out
+
+
+@pytest.mark.parametrize("netlist, reason", [
+    ("two_resistors.spice", "2 resistors on sensep"),
+    ("no_switch.spice", "ends on pa, which has no switch"),
+    ("unfinished.spice", "no complete .subckt top"),
+    ("missing.spice", "cannot read"),
+])
+def test_feed_without_r1_in_the_netlist_fails(tmp_path, capsys, netlist, reason):
+    path = feed_layout(tmp_path / "feed.gds", [("sensep", 0, 2.0, 6.0, "Metal1", 0)])
+    code = rules.main([str(path), "--cell", "top", "--feed", "sensep", "--netlist", str(FEED_CASES / netlist)])
+    captured = capsys.readouterr()
+    assert code == 2
+    assert "rnet_feed_ohm" not in captured.out
+    assert reason in captured.err
+
+
+def test_pin_on_the_head_has_no_feed(tmp_path, capsys):
+    # the pin box over the head's own metal
+    path = feed_layout(tmp_path / "feed.gds", [("sensep", 0, 2.0, -0.9, "Metal1", 0)])
+    code, values, lines = feeds(capsys, path, "sensep")
+    assert code == 0
+    assert values == [0.0]

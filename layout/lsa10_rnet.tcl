@@ -1,0 +1,315 @@
+# lsa10_rnet layout: both strings of rppd segments in one row, Kelvin switches below
+
+# Segments (um) and the row
+set seg_width 2
+set seg_length 19
+set pitch 2.7
+set columns 46
+
+# Each string's columns in order from its sense pin. The P string takes the odd columns and
+# the N string the even ones, R1 sits at the centre, and each R2 spreads over both halves, so
+# a linear gradient cancels in both ratios. Columns 0 and 45 are dummies.
+proc run {first last} {
+    set step [expr {$last > $first ? 2 : -2}]
+    set result {}
+    for {set col $first} {$col != $last + $step} {incr col $step} {lappend result $col}
+    return $result
+}
+set path(P) [concat [run 21 43] [run 19 1]]
+set path(N) [concat [run 24 2] [run 26 44]]
+set dummies {0 45}
+
+# Sense pins: sensep enters its R1 segment from the top, sensen from the bottom
+set ends(P) {sensep top vref}
+set ends(N) {sensen bottom out}
+
+# Straps (um). The P straps lie above their heads and the N straps below, so at each end of
+# the row one string's straps pass outside the heads and the other's over the bodies, and
+# the two never cross. Every junction but the fold is the same Metal1 strap.
+set leg_width 2.0
+set strap_gap 0.4
+set strap_width 0.8
+
+# The string folds back once, over a Metal2 bus with Via1 arrays at both legs
+set bus_gap 1.8
+set bus_width 3.0
+
+# Sense, reference and output feeds: Metal1 from the head out past the bus
+set feed_width 2.0
+set feed_length 6.4
+set pin_height 1.0
+
+# Kelvin switches (um): finger width, fingers, length; tie strip
+set switch_size {5 2 0.13}
+set switch_gap 1.0
+set tie_height 1.0
+
+# Generated rppd (bar 0, vias 0), from the end of its body: contact row and end of the head
+set head_inner 0.2
+set head_outer 0.36
+set head_end 0.43
+
+# Generated switch, about its origin: drain columns, gate contacts on Metal1 and on Metal2
+set drain_dx 0.51
+set gate_m1 {0.47 2.52 2.73}
+set gate_m2 {0.355 2.48 2.77}
+
+drc off
+cellname rename (UNNAMED) lsa10_rnet
+
+source [file join [file dirname [info script]] paint.tcl]
+
+proc column_x {col} {
+    global pitch
+    return [expr {$col * $pitch}]
+}
+
+proc sign_of {side} {
+    return [expr {$side eq "top" ? 1 : -1}]
+}
+
+proc other {side} {
+    return [expr {$side eq "top" ? "bottom" : "top"}]
+}
+
+# Segments
+# Every body starts at the same y, so a longer segment grows at its top end only.
+proc segment {name col length} {
+    global seg_width seg_length head_end heads
+    set base [expr {-$seg_length / 2.0}]
+    set x [snap [expr {[column_x $col] - $seg_width / 2.0}]]
+    set y [snap [expr {$base - $head_end}]]
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::rppd $name w $seg_width l $length bar 0 guard 0 vias 0
+    set heads($col,bottom) $base
+    set heads($col,top) [expr {$base + $length}]
+}
+
+# Contact row of a head: inner and outer edge
+proc head_edges {col side} {
+    global heads head_inner head_outer
+    set sign [sign_of $side]
+    set end $heads($col,$side)
+    return [list [expr {$end + $sign * $head_inner}] [expr {$end + $sign * $head_outer}]]
+}
+
+# Nominal edges, where the straps and buses line up
+proc line_edges {side} {
+    global seg_length head_inner head_outer
+    set sign [sign_of $side]
+    set end [expr {$sign * $seg_length / 2.0}]
+    return [list [expr {$end + $sign * $head_inner}] [expr {$end + $sign * $head_outer}]]
+}
+
+proc vrect {layer x0 y0 x1 y1} {
+    rect $layer [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+}
+
+# Junction strap between two heads on one side; returns its middle
+proc strap {string side col_a col_b} {
+    global leg_width strap_gap strap_width
+    set s [sign_of $side]
+    set outside [expr {($string eq "P") == ($side eq "top")}]
+    lassign [line_edges $side] inner outer
+    if {$outside} {
+        set near [expr {$outer + $s * $strap_gap}]
+        set far [expr {$near + $s * $strap_width}]
+    } else {
+        set near [expr {$inner - $s * $strap_gap}]
+        set far [expr {$near - $s * $strap_width}]
+    }
+    foreach col [list $col_a $col_b] {
+        lassign [head_edges $col $side] head_in head_out
+        set start [expr {$outside ? $head_in : $head_out}]
+        set x [column_x $col]
+        vrect m1 [expr {$x - $leg_width / 2}] $start [expr {$x + $leg_width / 2}] $far
+    }
+    set x0 [expr {[column_x [expr {min($col_a, $col_b)}]] - $leg_width / 2}]
+    set x1 [expr {[column_x [expr {max($col_a, $col_b)}]] + $leg_width / 2}]
+    vrect m1 $x0 $near $x1 $far
+    return [list [column_x [expr {($col_a + $col_b) / 2}]] [expr {($near + $far) / 2}]]
+}
+
+# Fold bus between two heads on one side, outside every strap
+proc bus {side col_a col_b} {
+    global leg_width bus_gap bus_width
+    set s [sign_of $side]
+    lassign [line_edges $side] inner outer
+    set near [expr {$outer + $s * $bus_gap}]
+    set far [expr {$near + $s * $bus_width}]
+    foreach col [list $col_a $col_b] {
+        lassign [head_edges $col $side] head_in head_out
+        set x [column_x $col]
+        vrect m1 [expr {$x - $leg_width / 2}] $head_in [expr {$x + $leg_width / 2}] $far
+        vrect via1 [expr {$x - $leg_width / 2 + 0.1}] [expr {$near + $s * 0.1}] \
+            [expr {$x + $leg_width / 2 - 0.1}] [expr {$far - $s * 0.1}]
+    }
+    set x0 [expr {[column_x [expr {min($col_a, $col_b)}]] - $leg_width / 2}]
+    set x1 [expr {[column_x [expr {max($col_a, $col_b)}]] + $leg_width / 2}]
+    vrect m2 $x0 $near $x1 $far
+}
+
+# Feed from a head out to its pin; returns the pin box
+proc feed {col side width} {
+    global feed_length pin_height
+    set s [sign_of $side]
+    lassign [head_edges $col $side] head_in head_out
+    lassign [line_edges $side] inner outer
+    set end [expr {$outer + $s * $feed_length}]
+    set x [column_x $col]
+    vrect m1 [expr {$x - $width / 2}] $head_in [expr {$x + $width / 2}] $end
+    return [list [expr {$x - $width / 2}] [expr {min($end, $end - $s * $pin_height)}] \
+        [expr {$x + $width / 2}] [expr {max($end, $end - $s * $pin_height)}]]
+}
+
+# Resistor row
+foreach string {P N} {
+    set index 0
+    foreach col $path($string) {
+        segment R$string$index $col $seg_length
+        incr index
+    }
+}
+set index 0
+foreach col $dummies {
+    segment RD$index $col $seg_length
+    incr index
+}
+
+# Junctions: the exit side alternates along each string
+foreach string {P N} {
+    set side [lindex $ends($string) 1]
+    set cols $path($string)
+    for {set k 0} {$k < [llength $cols]} {incr k} {
+        set side [other $side]
+        set exit($string,$k) $side
+    }
+    for {set k 0} {$k < [llength $cols] - 1} {incr k} {
+        set col_a [lindex $cols $k]
+        set col_b [lindex $cols [expr {$k + 1}]]
+        if {abs($col_b - $col_a) == 2} {
+            set middle($string,$k) [strap $string $exit($string,$k) $col_a $col_b]
+        } else {
+            bus $exit($string,$k) $col_a $col_b
+        }
+    }
+}
+
+# Sense, reference and output feeds
+foreach string {P N} {
+    lassign $ends($string) first_port first_side last_port
+    set cols $path($string)
+    set pins($first_port) [feed [lindex $cols 0] $first_side $feed_width]
+    set last [expr {[llength $cols] - 1}]
+    set pins($last_port) [feed [lindex $cols $last] $exit($string,$last) $feed_width]
+}
+
+# Kelvin switches
+# Each switch sits under the middle of its tap's strap, where a Metal3 line comes down from
+# the strap. Drains join on Metal3, sources leave from the bottom: inp on Metal3, inn on Metal4.
+lassign $switch_size finger fingers length
+lassign [line_edges bottom] inner outer
+set gate_top [expr {$outer - $feed_length - $switch_gap}]
+set switch_y [expr {$gate_top - 0.4 - 0.5 - [lindex $gate_m2 2]}]
+set drain_y [expr {$switch_y + 1.7}]
+set source_y [expr {$switch_y - 2.0}]
+set inp_y [expr {$switch_y - 3.4}]
+set inn_y [expr {$switch_y - 4.4}]
+set tie_top [expr {$switch_y - 5.0}]
+
+# switch: string, strap index, source net, gate net
+set switches {
+    XM21P {P 0 inp tap21}
+    XM10P {P 1 inp tap10}
+    XM21N {N 0 inn tap21}
+    XM10N {N 1 inn tap10}
+}
+foreach {name spec} $switches {
+    lassign $spec string k source gate
+    lassign $middle($string,$k) x y
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::sg13_lv_nmos $name w $finger l $length nf $fingers topc 1 botc 0 guard 0
+    pushstack [instance list celldef $name]
+    select top cell
+    lassign [box values] llx lly
+    popstack
+    select cell $name
+    move to [snap [expr {$x + $llx}]]um [snap [expr {$switch_y + $lly}]]um
+    select clear
+    lappend gates($gate) $x
+
+    # tap down to the drains
+    via via1 $x $y m1 m2
+    via via2 $x $y m2 m3
+    vrect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$drain_y - 0.2}]
+    foreach dx [list -$drain_dx $drain_dx] {via via2 [expr {$x + $dx}] $drain_y m2 m3}
+    vrect m3 [expr {$x - $drain_dx - 0.2}] [expr {$drain_y - 0.2}] [expr {$x + $drain_dx + 0.2}] [expr {$drain_y + 0.2}]
+
+    # gate contacts of both fingers, joined on Metal2 too for its minimum area
+    foreach {layer half low high} [list m1 {*}$gate_m1 m2 {*}$gate_m2] {
+        vrect $layer [expr {$x - $half}] [expr {$switch_y + $low}] [expr {$x + $half}] [expr {$switch_y + $high}]
+    }
+
+    # source down to its bus
+    via via2 $x $source_y m2 m3
+    if {$source eq "inp"} {
+        vrect m3 [expr {$x - 0.2}] $source_y [expr {$x + 0.2}] [expr {$inp_y - 0.25}]
+    } else {
+        via via3 $x $source_y m3 m4
+        vrect m4 [expr {$x - 0.2}] $source_y [expr {$x + 0.2}] [expr {$inn_y - 0.25}]
+    }
+    lappend sources($source) $x
+}
+
+foreach {net layer y} [list inp m3 $inp_y inn m4 $inn_y] {
+    set x0 [expr {[tcl::mathfunc::min {*}$sources($net)] - 0.3}]
+    set x1 [expr {[tcl::mathfunc::max {*}$sources($net)] + 0.3}]
+    vrect $layer $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+    set pins($net) [list $x0 [expr {$y - 0.25}] [expr {$x0 + 0.5}] [expr {$y + 0.25}]]
+    set pin_layer($net) $layer
+}
+
+# Gates: tap21 on Metal1 between its two neighbours, tap10 on Metal2 over them
+lassign [lsort -real $gates(tap21)] left right
+lassign $gate_m1 half low high
+vrect m1 $left [expr {$switch_y + $low}] $right [expr {$switch_y + $high}]
+set pins(tap21) [list [expr {$left + $half}] [expr {$switch_y + $low}] [expr {$right - $half}] [expr {$switch_y + $high}]]
+set pin_layer(tap21) m1
+lassign [lsort -real $gates(tap10)] left right
+lassign $gate_m2 half low high
+set strap_low [expr {$gate_top - 0.4}]
+foreach x [list $left $right] {
+    vrect m2 [expr {$x - $half}] [expr {$switch_y + $low}] [expr {$x + $half}] $gate_top
+}
+vrect m2 [expr {$left - $half}] $strap_low [expr {$right + $half}] $gate_top
+set pins(tap10) [list $left $strap_low [expr {$left + 0.6}] $gate_top]
+set pin_layer(tap10) m2
+
+# Substrate tie under the switches, with the dummies tied to it
+set tie_x0 [expr {[column_x 0] - 1.5}]
+set tie_x1 [expr {[column_x [expr {$columns - 1}]] + 1.5}]
+set tie_bottom [expr {$tie_top - $tie_height}]
+rect psd $tie_x0 $tie_bottom $tie_x1 $tie_top
+rect psc [expr {$tie_x0 + 0.07}] [expr {$tie_bottom + 0.07}] [expr {$tie_x1 - 0.07}] [expr {$tie_top - 0.07}]
+rect m1 $tie_x0 $tie_bottom $tie_x1 $tie_top
+set pins(vss) [list $tie_x0 $tie_bottom [expr {$tie_x0 + 1.0}] $tie_top]
+set pin_layer(vss) m1
+foreach col $dummies {
+    set x [column_x $col]
+    lassign [head_edges $col top] head_in head_out
+    vrect m1 [expr {$x - 0.5}] $head_out [expr {$x + 0.5}] $tie_top
+}
+
+# Ports
+set index 1
+foreach port {sensep sensen vref out inp inn vss tap21 tap10} {
+    set layer [expr {[info exists pin_layer($port)] ? $pin_layer($port) : "m1"}]
+    label_port $port $layer {*}$pins($port) $index
+    incr index
+}
+
+select top cell
+puts "lsa10_rnet size: [box size]"
+save lsa10_rnet
+gds write lsa10_rnet
+quit -noprompt

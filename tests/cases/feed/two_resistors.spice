@@ -1,0 +1,6 @@
+* feed test netlist: sensep shorted onto a second resistor
+.subckt top sensep pa inp vref g vss
+XR1 pa sensep vss rppd l=19u w=2u
+XR2 vref sensep vss rppd l=19u w=2u
+XM1 pa g inp vss sg13_lv_nmos w=5u l=0.13u
+.ends
