@@ -25,10 +25,6 @@ let v_n1 = v(n1)
 let v_s2 = v(xamp.xs2.s2)
 print v_ps v_n1 v_s2 > margins.txt
 
-* copy of the bench current into the PMOS diode, design ratio 1 (the bias stays schematic)
-let bias_copy = @n.xbias.xmb2.nsg13_lv_nmos[ids]/@n.xbias.xmb1.nsg13_lv_nmos[ids]
-print bias_copy
-
 * 0 to 70 mV shunt voltage
 dc iload 0 3.5 0.05
 let shunt = v(sensep)
