@@ -58,7 +58,7 @@ xdut sensep 0 vref ibias out vdd 0 en tap21 tap10 cmb cmo cmbp trim6 trim5 trim4
 set wr_singlescale
 set wr_vecnames
 save v(out) v(ready) v(en) v(tap21) v(tap10) v(cmb) v(cmo) v(cmbp)
-tran 2n 37u
+tran 20n 37u
 let vout = v(out)
 let ready = v(ready)
 let en = v(en)

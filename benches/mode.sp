@@ -41,7 +41,7 @@ xdut sensep 0 vref ibias out vdd 0 en tap21 tap10 cmb cmo cmbp trim6 trim5 trim4
 set wr_singlescale
 set wr_vecnames
 save v(out) v(ready) v(xdut.xcmsw.cb)
-tran 2n 60u
+tran 20n 60u
 let vout = v(out)
 let ready = v(ready)
 let cb = v(xdut.xcmsw.cb)

@@ -37,7 +37,7 @@ xdut sensep 0 vref ibias out vdd 0 en tap21 tap10 cmb cmo cmbp trim6 trim5 trim4
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 2n 20u
+tran 20n 20u
 let vout = v(out)
 wrdata trim_settle.txt vout
 .endc

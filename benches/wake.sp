@@ -30,7 +30,7 @@ foreach code 0 63 127
   end
   foreach load 0 3
     alter iload dc = $load
-    tran 5n 25u
+    tran 20n 25u
     let vout = v(out)
     wrdata wake_{$code}_{$load}.txt vout
   end

@@ -7,7 +7,8 @@ are from the schematic at the typical corner unless a note says otherwise. They 
 The notes up to "Testbench slips" belong to the first cut. The later ones belong to the re-sizing
 for the corners and to the drawn amplifier, and those that quote the first cut's figures say so.
 The notes from "Modes on transistors" on belong to the second gain, the trim, the power-down and
-lsa10_ctrl; the notes before them give the figures of the circuit before the modes.
+lsa10_ctrl; the notes before them give the figures of the circuit before the modes. The notes from
+"The first trim DAC replaced" on belong to the trim by a nulling pair and to the drawn leaves.
 
 Stage-2 tail bias left floating
 -------------------------------
@@ -656,3 +657,143 @@ settle count had widened the counter to 10 bits (255 cells, 46 flip-flops); the 
 no count of its own, and the counter is back to 7 bits. The testbench passes on the synthesised
 netlist too. Its power report with en low comes with the OpenROAD flow, which is not
 built yet (``signoff/pending``).
+
+The first trim DAC replaced
+---------------------------
+
+The first trim DAC sank a binary-weighted copy of the bias current from n1 or n1d, from NMOS unit
+stacks on vbn switched at their sources. It failed twice, as "Trim DAC settling" and "Trim drift
+with temperature" above describe. Its input-referred step was I/gm1, which grows with absolute
+temperature at a fixed tail current, so a trimmed part drifted 2.4 µV/°C for each millivolt
+trimmed, six times the untrimmed spread. Its stacks of up to 64 devices at 37 nA took up to
+9.6 µs (ss_hot) to settle after a change of code, which forced a 30 µs trim count into lsa10_ctrl.
+
+Fix: a nulling pair in stage 1 (MA0 to MA2, at 1/33 of the main pair and its tail, at the same
+lengths) takes the trim as a voltage, and lsa10_trim makes that voltage from vref with a string of
+128 rppd segments, a six-level NMOS tree and a sign cross. The trim is then (tp - tn)/33 at the
+input, a ratio of resistors times vref over a ratio of matched devices. The tree drives only the
+nulling pair's gates, so a code change settles within 0.30 µs at ss_hot (trim_settle), and
+lsa10_ctrl is back to SETTLE_CYCLES for a trim load and WAKE_CYCLES for any wake-up. The wake-up
+itself fell from 2.56 µs to 0.73 µs at ss_hot (wake, code 0), which confirms that the current
+DAC's gate area on vbn or its floating stacks were what slowed it ("Trim DAC and the wake-up
+time").
+
+The nulling pair's ratio and span
+---------------------------------
+
+The plan allowed k from 1/33 with the whole of vref tapped to 2/33 with half of it, holding the
+step at about 52 µV at the input. The half span keeps the nulling pair's input under 49 mV, where
+it is nearly linear, and the whole span takes it to 98 mV, where it compresses.
+``make nulling-pair`` (``model/nulling_pair.txt``, lsa10_stage1 alone, schematic) gives the
+current into n1 over gm1 against its linear value (tp - tn)/33. At 97.5 mV it is 0.924, 0.952 and
+0.977 at ss for -40 °C, 27 °C and 125 °C, and 0.939 to 0.983 at tt. At 49.5 mV it stays between
+1.009 and 1.029 at every process corner and temperature.
+
+Both ends were run in the front end (schematic leaves, extracted amplifier for the first, scratch
+copies of the netlists for the second):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Choice
+     - Noise at ss_hot, codes 0, +63, -63
+     - Trim drift at ss_cold
+     - trim_dnl in steps of vref/64
+   * - 1/33, whole span
+     - 24.80, 24.78, 24.79 nV/√Hz
+     - 0.442 µV/°C per mV
+     - 0.002 to 0.036 LSB
+   * - 2/33, half span
+     - 25.02 to 25.07 nV/√Hz
+     - 0.104 µV/°C per mV
+     - 0.5 LSB by construction
+
+The specification's noise row holds first, and the half span breaks it at ss_hot. Its steps of
+vref/128 also sit exactly on the limit of the locked trim_dnl row, which counts steps of vref/64.
+So the whole span and k = 1/33 are built, and the drift target is missed (next note).
+
+Trim drift at the cold corners
+------------------------------
+
+The design target is a move of the full-scale trim of at most 0.3 µV/°C per millivolt trimmed,
+between 27 °C and each corner's temperature. The trim_drift bench runs +0, +63 and -63 at the
+corner and again at 27 °C in one deck.
+
+Cause: at the whole span the nulling pair compresses by 5 % at 27 °C and by 8 % at -40 °C (ss),
+because its gm/Id rises as it cools and its linear range shrinks. Hot corners are within the
+target; cold ones are not.
+
+Attempts, each on the schematic leaves:
+
+1. As built (k = 1/33, L = 1.5 µm): 0.442 (ss_cold), 0.287 (ff_cold), 0.261 (ss_hot), 0.174
+   (ff_hot) µV/°C per mV for +63, and within 0.01 of these for -63.
+2. The nulling pair at L = 3 µm and twice the width, the same W/L and current density: 0.431
+   (ss_cold) and 0.278 (ff_cold). Length hardly moves the inversion level, so it hardly moves the
+   compression.
+3. k = 2/33 with half the span (the plan's first choice): 0.104 (ss_cold), 0.083 (ff_cold) and
+   0.052 (ss_hot), but noise of 25.07 nV/√Hz at ss_hot against the specification's 25, and steps
+   of vref/128, which the locked trim_dnl row refuses.
+
+The target stays in ``signoff/pending`` with the built circuit's figure. A pair that stays linear
+over 98 mV at the same current density as the main pair is not available, and a pair at another
+density no longer tracks gm1.
+
+Capacitance-only nets of the extracted rppd
+-------------------------------------------
+
+With the leaves drawn, the dc testbench took 30 s at tt against 2 s on the schematic, and every
+operating point went through gmin stepping. Magic extracts each rppd body as a net of its own that
+carries only capacitors (46 in lsa10_rnet, 132 in lsa10_trim, 5 in lsa10_bias), so the dc matrix
+is singular. Fix: ``rshunt=1e12`` in the configurations' ngspice options, which holds every node
+with 1 TΩ (0.1 pA per volt against the strings' microamps). The dc testbench then takes 10 s at tt
+and its figures did not move.
+
+Gate current of the Kelvin switches
+-----------------------------------
+
+The first rnet testbench read each side's R2/R1 at one operating point through the Kelvin switch
+that is on, and at ff_hot read 0.37 % off at gain 10 against the locked 0.05 % (0.145 % at
+ff_cold), on the schematic as well as on the layout. The on switch's gate tunnelling current,
+about 4 nA at ff_hot, flows into its tap. Narrower switches lowered the error and longer ones
+raised it, as gate area would. In the front end that current shifts the tap by an almost constant
+amount, about 18 µV at the input at gain 10, which the loop treats as offset, not gain.
+
+Fix: the testbench drives each string's far end from 0.1 V to 0.7 V with its sense end at 0 V
+and takes R2/R1 from the changes of the tap voltage, as the gain row takes its slope. Driving the
+sense end instead leaves only 1/(G + 1) of the change across R1 and reads the gate current's
+slope about G times larger than the gain sees it. Worst figure 0.027 % (ff_hot, gain 10, extracted).
+
+Layout rule slips in the leaves
+-------------------------------
+
+These were found by the kit's DRC through ``signoff run`` on each leaf's configuration and mended
+in the scripts.
+
+- Via2 ends (V2.c1, 373 errors in lsa10_trim): Metal2 stubs ended at the centre of their Via2.
+  Every stub now runs 0.15 µm past its cut. The Metal4 link between the two string rows had the
+  same fault on its Via3 (M4.c1) and now runs 0.3 µm past.
+- rppd head vias (V2.c1, lsa10_bias): the generator's head metal sits 0.04 µm nearer the body than
+  its contact label, so a Via2 placed at the label fell partly off the head. Resistors are placed
+  by the head metal's centre.
+- EXTBlock spacing (EXTB.b, lsa10_rnet): at a 2.6 µm pitch the EXTBlock of neighbouring segments
+  was 0.24 µm apart against 0.31 µm. The pitch is 2.7 µm.
+- Metal2 islands (M2.d): the generator leaves each finger's gate contact of a short switch as a
+  0.058 µm² Metal2 island, and a 0.5 µm inverter NMOS has too little column Metal2. A Metal2 bar
+  joins the fingers, and patches fill the columns, as in lsa10_amp.
+- Gate pads at L = 0.13 µm (M1.b, M2.b): the pads of multi-finger switches stand 0.08 µm apart in
+  Metal1, so each array gets one strap over its pad row. On the 0.5 µm NMOS of lsa10_cmsw the
+  generator stretches drain and source Metal2 to within 0.12 µm of the gate pad, so those two are
+  drawn without the gate via and step up in Metal1.
+- Label positions (M1.b): ``findlabel`` returns a box one grid unit wide, and its centre put a
+  gate strap 5 nm off the pads. Positions are read from the box's corner.
+
+Testbench slips of the trim
+---------------------------
+
+- A ``foreach temp`` loop in the nulling-pair deck failed with "bad type given for option temp",
+  because ngspice's own option variable is named temp. The loop variable is celsius.
+- The nulling-pair deck stopped on an unknown lsa10_stage1: signoff supplies only the listed cells,
+  so the deck includes the stage's netlist itself.
+- The dc testbench printed the bias copy from device currents (``@n.xbias.xmb1...``), which the
+  extracted lsa10_bias renumbers. The copy is now the locked bias_copy row of lsa10_bias's own
+  configuration, and the dc testbench no longer prints it.

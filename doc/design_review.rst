@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
 and a second time later from the same two documents. The first cut was then measured against the
 corners (D1 to D6), and the plan for closing the corners and drawing the amplifier was reviewed
 once more (L1 to L5). The drawn amplifier was measured (E1 to E6) and the plan for the modes was
-reviewed (M1 to M5) before the modes were built. Each finding below has a failing case, the fix that went into the design, and
+reviewed (M1 to M5) before the modes were built. The modes were measured (E7 to E10), and the plan
+for the nulling-pair trim and the drawn leaves was reviewed (T1 to T3) before that work. Each finding below has a failing case, the fix that went into the design, and
 the testbench, test or run that covers it. "Covered" means that the run or test exists in this
 revision and was run. The figures of the first two tables were measured on the first cut, before
 the re-sizing, and are from the schematic unless they say otherwise. The figures of the last two
@@ -387,3 +388,94 @@ and Cm1b's switches schematic) and, for the crossings, from ``make crossings`` (
      - unchecked rows
      - Both run at the five corners.
      - Covered by ``signoff run signoff/lsa10.toml`` (cosim, trim, trim_ends).
+
+Findings of the measurements of the modes
+-----------------------------------------
+
+The cases are the review's figures on the circuit with the first trim DAC. The fixes and the
+covering runs are on the present circuit with every leaf extracted, from ``signoff run
+signoff/lsa10.toml`` unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E7
+     - The trim is slow: after a code change at 20 mV, out took up to 9.5 µs at ss_hot to stay
+       within 0.6 mV, which forced a 30 µs trim count and a wake-up beyond 5 µs at a nonzero code.
+     - sets the controller's counts
+     - The string DAC and the nulling pair replace the current DAC; the tree drives only the
+       nulling pair's gates. lsa10_ctrl waits SETTLE_CYCLES after a trim load and WAKE_CYCLES
+       after any wake-up.
+     - Covered. trim_settle (0 to +63, +63 to +31, +31 to +32): @TRIM_SETTLE@; wake at codes
+       0, +63 and -63: @WAKE@; cosim loads +63 and then -63: @READY@ at a rising edge of ready.
+   * - E8
+     - The first trim's full scale moves with temperature and process, because I/gm1 does:
+       2.4 µV/°C per mV trimmed.
+     - drift after trim
+     - The trim is (tp - tn)/33, a ratio of resistors times vref over a ratio of matched devices.
+     - Run, design target missed at the cold corners. trim_drift: @DRIFT@. The design notes give
+       three attempts, and the target stays in ``signoff/pending``.
+   * - E9
+     - The current DAC added no noise; the nulling pair does, and the noise row had 0.4 nV/√Hz of
+       room at ss_hot.
+     - can break the noise row
+     - k = 1/33 with the whole of vref tapped: the half span with k = 2/33 took the noise to
+       25.07 nV/√Hz at ss_hot (design notes, "The nulling pair's ratio and span").
+     - Covered. noise at codes 0, +63 and -63 at every corner: @NOISE@.
+   * - E10
+     - Gain 21 at idle is the weak point, with 9 % of bandwidth room at ss_hot and sf_hot; the
+       nulling pair and the drawn leaves must not take it.
+     - can break bandwidth21
+     - The nulling pair adds about 10 fF to n1; the leaves are drawn compactly.
+     - Covered. bandwidth21 at every corner: @BW21@; at the sf_hot crossing (lsa10_crossings is
+       gain 10 only) not rerun. gain21 @GAIN21@. The loop-gain target at idle stays in
+       ``signoff/pending``.
+
+Findings of the review of the plan for the nulling-pair trim and the drawn leaves
+--------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ±98 mV between its gates the nulling pair compresses by 6 % to 15 %, more when cold, so
+       the full-scale trim drifts by about 0.8 µV/°C per mV.
+     - misses the drift target
+     - The review's fix, half the span with k = 2/33, takes the noise at ss_hot over the
+       specification's 25 nV/√Hz (25.07) and gives steps of vref/128, which the locked trim_dnl
+       row refuses. The whole span with k = 1/33 is built, and the drift target is missed at the
+       cold corners.
+     - Run. ``make nulling-pair`` (``model/nulling_pair.txt``, lsa10_stage1 alone): at 97.5 mV the
+       current over its linear value is 0.924, 0.952 and 0.977 at ss for -40 °C, 27 °C and
+       125 °C; at 49.5 mV 1.009 to 1.029 everywhere. trim_drift at the four corners away from
+       27 °C: @DRIFT@. noise at codes 0 and ±63: @NOISE@.
+   * - T2
+     - Wiring in series with R1 is invisible to a capacitance-only extraction; a 60 µm Metal1
+       feed adds about 22 Ω (0.88 % at gain 21) with every check passing.
+     - the gain-21 row can fail in silicon
+     - The sense pins sit on R1's own heads. ``lsa10/layout_rules.py --feed`` solves the pin's
+       metal as a resistor mesh up to R1's head with the kit's high-end sheet and cut values, in
+       a command bench of ``signoff/lsa10_rnet.toml`` under a project row of at most 1 Ω.
+     - Covered. rnet_feed: 0.368 Ω on both sides. The planted fault with the sensep feed drawn
+       as 0.3 µm Metal1 reads 2.45 Ω and fails the row.
+   * - T3
+     - The locked rows of lsa10_bias, lsa10_trim and lsa10_cmsw are dc figures set by device
+       sizes, which LVS holds, so they cannot fail on a layout that passes LVS.
+     - leaf rows test function, not drawing
+     - Accepted in part: the leaf rows stay as function rows of the extracted leaves, the
+       drawings' parasitics are judged by the front end's rows with every leaf extracted, and
+       rnet_ratio carries a layout fault that LVS passes (one R1 segment drawn 1 % long).
+     - Covered. Each leaf's configuration gives SIGNOFF PASS: @LEAVES@. The rnet_r1_long fault
+       reads about 1 % at gain 21 and fails rnet_ratio; its LVS passes.

@@ -1,4 +1,4 @@
-"""Draw build/layout/lsa10_amp.gds as a small PNG with the klayout module."""
+"""Draw a drawn cell's GDS as a small PNG with the klayout module."""
 
 import argparse
 import sys
@@ -11,6 +11,7 @@ LAYERS = [
     ((31, 0), 0x9fc5e8, "NWell"),
     ((1, 0), 0x6aa84f, "Activ"),
     ((5, 0), 0xcc0000, "GatPoly"),
+    ((128, 0), 0xe06666, "PolyRes"),
     ((8, 0), 0x3d85c6, "Metal1"),
     ((10, 0), 0xe69138, "Metal2"),
     ((30, 0), 0x8e7cc3, "Metal3"),

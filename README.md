@@ -66,7 +66,7 @@ lsa10_ctrl sequences the modes on the power-management chip's clock (1 MHz to 20
 
 ## Results
 
-The table below is written by `make results` from the `spec/values.csv` files of its runs, and nothing in it is typed by hand. The extracted columns come from `signoff run --only spec` of `signoff/lsa10.toml`, `signoff/lsa10_amp.toml` and `signoff/lsa10_crossings.toml`, in which lsa10_amp is the netlist that Magic extracts (capacitance only) from its layout, while the network, the bias, the trim DAC and Cm1b's switches (lsa10_rnet, lsa10_bias, lsa10_trim, lsa10_cmsw) are still schematic: they are not drawn yet. The schematic column comes from `signoff sim --schematic` of each bench of the same configurations, where lsa10_amp is its hand-written level over the three xschem leaves with the kit's junction areas and no wire estimates. Each cell gives the worst value and its corner, and "typical" lists the values at tt (idle first, then 60 mV, where a bench prints both). Note that signoff labels every figure of these runs "schematic" in its own table, because those four leaves are not drawn.
+The table below is written by `make results` from the `spec/values.csv` files of its runs, and nothing in it is typed by hand. The extracted columns come from `signoff run --only spec` of `signoff/lsa10.toml`, `signoff/lsa10_amp.toml`, `signoff/lsa10_crossings.toml` and the four leaf configurations, in which every analog leaf (lsa10_amp, lsa10_rnet, lsa10_bias, lsa10_trim and lsa10_cmsw) is the netlist that Magic extracts (capacitance only) from its layout. Only the hand-written lsa10 level above them is not drawn yet. The schematic column comes from `signoff sim --schematic` of each bench of the same configurations, where every leaf is its xschem netlist with the kit's junction areas and no wire estimates, and lsa10_amp is its hand-written level over the three stage leaves. Each cell gives the worst value and its corner, and "typical" lists the values at tt (idle first, then 60 mV, where a bench prints both).
 
 <!-- results: written by make results, do not edit by hand -->
 | Row | Conditions | Limit | Schematic, worst | Extracted, worst | Extracted, typical | Met |
@@ -129,9 +129,25 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), follows the model and the
 
 ## Layout
 
-lsa10_amp is drawn by `layout/lsa10_amp.tcl`, a Magic script that places the kit's device generators and wires them with explicit paths (`make layout` writes `build/layout/lsa10_amp.gds`, 217 µm by 91 µm). Cm1a and Cm2 are stacked on the left with their bottom plates on out, and a channel of Metal4 verticals carries the shared nets to the rows on the right. From the bottom these hold the output PMOS with the interdigitated stage-2 mirror and the stage-1 tail, the stage-2 pair folded into three rows in common centroid across them, the stage-1 mirror folded into two rows in common centroid with the output NMOS beside it at the same length and the two halves of the stage-2 tail at the ends, and on top the input pair in common centroid with a dummy at each end. The power-down devices are kept out of the matched groups: MIP, the PMOS of the en inverter, and MU2, which pulls n2 to vdd while en is low, sit at the channel end of the output PMOS row, and MD, which holds out at vss, and MIN, the inverter's NMOS, at the free end of the lowest stage-2 pair row. en and the inverter's output enb have their own channel verticals, and n1, n1d and en are labelled ports for the trim DAC and Cm1b's switches. Every NMOS row has its own substrate tie strip and every PMOS row its own n-well and ties. `make rules` measures LU.b and the wide-metal spacing rules with our own script (`lsa10/layout_rules.py`), beside the kit's DRC that signoff runs. The network, the bias, the trim DAC and lsa10_cmsw are not drawn yet.
+Every analog leaf is drawn by a short Magic script of its own in `layout/`, which places the kit's device generators and wires them with explicit paths. `make layout` writes each into `build/layout/`, and `layout/extblock.py` adds the EXTBlock layer over every rppd, which Magic leaves out. Each leaf has its own configuration of kind analog (DRC, LVS, extraction and its locked row at the five corners), and `signoff/lsa10.toml` runs every row on the extracted leaves.
+
+lsa10_amp (`layout/lsa10_amp.tcl`, 219 µm by 91 µm) Cm1a and Cm2 are stacked on the left with their bottom plates on out, and a channel of Metal4 verticals carries the shared nets to the rows on the right. From the bottom these hold the output PMOS with the interdigitated stage-2 mirror and the stage-1 tail, the stage-2 pair folded into three rows in common centroid across them, the stage-1 mirror folded into two rows in common centroid with the output NMOS beside it at the same length and the two halves of the stage-2 tail at the ends, and on top the input pair in common centroid with a dummy at each end, followed in the same orientation by the nulling pair and a dummy, whose tail sits beside the stage-1 tail. The power-down devices are kept out of the matched groups: MIP, the PMOS of the en inverter, and MU2, which pulls n2 to vdd while en is low, sit at the channel end of the output PMOS row, and MD, which holds out at vss, and MIN, the inverter's NMOS, at the free end of the lowest stage-2 pair row. en and the inverter's output enb have their own channel verticals, and n1, n1d, en, tp and tn are labelled ports for Cm1b's switches and the trim. Every NMOS row has its own substrate tie strip and every PMOS row its own n-well and ties. `make rules` measures LU.b and the wide-metal spacing rules with our own script (`lsa10/layout_rules.py`), beside the kit's DRC that signoff runs. Every leaf passes the same script.
 
 ![lsa10_amp layout](doc/lsa10_amp_layout.png)
+
+lsa10_rnet (125 µm by 43 µm) draws both strings in one row of 46 columns: the inp-side segments in the odd columns and the inn-side ones in the even columns, the R1 segments in the middle and each R2 symmetric about its own R1, so that a linear gradient cancels in each ratio, with a dummy at each end. Every junction between segments is the same Metal1 strap, the strings' straps run on opposite sides of the heads so that they never cross, and the sense pins sit on R1's own heads. The feed from each sense pin to R1 is 0.37 Ω by our own rule (rnet_feed, at most 1 Ω). The Kelvin switches sit below the array under their taps, with one substrate tie strip.
+
+![lsa10_rnet layout](doc/lsa10_rnet_layout.png)
+
+lsa10_trim (206 µm by 74 µm) draws the string as two rows of 64 segments with a dummy at each end of each row, each row's five-level tree on its outer side, and the last tree level, the sign cross, the foot switch and the inverters at the tp and tn end.
+
+![lsa10_trim layout](doc/lsa10_trim_layout.png)
+
+lsa10_bias (63 µm by 25 µm) puts MB1 and MB2 in one diffusion in the order dummy, MB1, MB2, MB2, MB1, dummy, the PMOS diode MB3 and the power-down PMOS in an n-well row beside them, and RD as four 20 µm segments. lsa10_cmsw (85 µm by 35 µm) puts Cm1b on the left, the cb and out spines at its top-plate edge and the switch rows with the replica beside them.
+
+![lsa10_bias layout](doc/lsa10_bias_layout.png)
+
+![lsa10_cmsw layout](doc/lsa10_cmsw_layout.png)
 
 ## Running it
 
@@ -147,9 +163,9 @@ The tests:
 make test
 ```
 
-Other targets: `make layout` draws lsa10_amp into `build/layout/`, `make rules` measures our own layout rules on it, `make sizing` sizes the Miller capacitors on the typical operating point and splits Cm1 for gain 21, `make ctrl-sim` runs lsa10_ctrl's testbench, `make ctrl-synth` synthesises it and runs the testbench on the netlist, `make ctrl-cosim` compiles it for d_cosim, `make crossings` reruns the crossing corners into `crossings/results.txt`, `make results` rewrites the table of results above from fresh runs (about 25 minutes on 8 cores, most of it the trim bench at the slow corners), `make model-record`, `make spread` and `make noise-spectrum` rerun the model's records, `make offset-fingers` compares the offset spread of multi-finger and split-finger schematics and the extracted amplifier (`model/offset_fingers.toml`), and `make datasheet` rewrites the datasheet's tables and plots after `make results`.
+Other targets: `make layout` draws every leaf into `build/layout/`, `make rules` measures our own layout rules on each, `make nulling-pair` runs lsa10_stage1 alone with tp - tn swept over the trim's span (`model/nulling_pair.txt`), `make sizing` sizes the Miller capacitors on the typical operating point and splits Cm1 for gain 21, `make ctrl-sim` runs lsa10_ctrl's testbench, `make ctrl-synth` synthesises it and runs the testbench on the netlist, `make ctrl-cosim` compiles it for d_cosim, `make crossings` reruns the crossing corners into `crossings/results.txt`, `make results` rewrites the table of results above from fresh runs (about 25 minutes on 8 cores, most of it the trim bench at the slow corners), `make model-record`, `make spread` and `make noise-spectrum` rerun the model's records, `make offset-fingers` compares the offset spread of multi-finger and split-finger schematics and the extracted amplifier (`model/offset_fingers.toml`), and `make datasheet` rewrites the datasheet's tables and plots after `make results`.
 
-`make test` builds the netlists and the layout first, because the rule-script tests read the drawn amplifier. CI (`.ci/run`) builds the netlists from the xschem sources, the layout from its script and lsa10_ctrl's netlist and d_cosim model from its RTL, runs `make test` and `make rules`, then `signoff run` on every configuration in `signoff/` (the front end, the drawn amplifier and the crossing case), and prints `signoff/pending`.
+`make test` builds the netlists and the layouts first, because the rule-script tests read the drawn cells. CI (`.ci/run`) builds the netlists from the xschem sources, the layouts from their scripts and lsa10_ctrl's netlist and d_cosim model from its RTL, runs `make test` and `make rules`, then `signoff run` on every configuration in `signoff/` (the front end, the crossing case and the five drawn leaves), and prints `signoff/pending`.
 
 ![sense testbench at typical](doc/sense_tt.png)
 
@@ -167,18 +183,20 @@ Other targets: `make layout` draws lsa10_amp into `build/layout/`, `make rules` 
 
 | Path | Contents |
 |---|---|
-| `cells/xschem/` | the seven leaf cells; `lsa10_rnet.sch` is written by `lsa10_rnet.py` |
+| `cells/xschem/` | the seven leaf cells; `lsa10_rnet.sch` and `lsa10_trim.sch` are written by `lsa10_rnet.py` and `lsa10_trim.py` |
 | `cells/spice/` | the hand-written levels `lsa10_amp` and `lsa10` |
-| `layout/` | the Magic script of lsa10_amp and the script of its picture |
+| `layout/` | the Magic script of each drawn leaf, their shared paint procedures, the EXTBlock step and the script of the pictures |
 | `benches/` | the ngspice testbenches, their shared bench models (`fixture.inc`) and the mode states (`modes.inc`, `gain21.inc`, `standby.inc`) |
 | `rtl/` | lsa10_ctrl and its clock gate in SystemVerilog, its d_cosim wrapper and its make targets (`ctrl.mk`) |
 | `tests/rtl/` | lsa10_ctrl's self-checking Icarus testbench |
 | `lsa10/ctrl.py` | lsa10_ctrl's testbench runs and synthesis, as a command bench and for make |
-| `lsa10/trim.py` | the trim figures from the trim testbenches' tables of offset against code |
+| `lsa10/trim.py` | the trim figures from the trim testbenches' tables of offset against code, and the trim's drift |
+| `lsa10/trim_dac.py` | the string DAC's DNL from its own testbench |
+| `lsa10/network.py` | the network's ratios from its own testbench |
 | `lsa10/fingers.py` | the finger split of a netlist and the offset-spread record of `make offset-fingers` |
 | `lsa10/measure.py` | the figures the testbenches print, from their waveforms |
 | `lsa10/nmcf.py` | the NMCF sizing of Cm1 and Cm2 |
-| `lsa10/layout_rules.py` | LU.b and wide-metal spacing, measured on the GDS |
+| `lsa10/layout_rules.py` | LU.b, wide-metal spacing and the network's feed resistance, measured on the GDS |
 | `lsa10/results.py` | the README's table of results |
 | `lsa10/model.py` | the model's equations and its parameter records |
 | `lsa10/blocks.py` | the block runs of the model bench and of the block mismatch runs |
@@ -189,5 +207,5 @@ Other targets: `make layout` draws lsa10_amp into `build/layout/`, `make rules` 
 | `tests/faults/` | the planted faults, as patches |
 | `sizing/` | the operating-point deck and the generated sizing record, Cm1's split and checks (`make sizing`) |
 | `crossings/` | the crossing corners and their recorded runs (`make crossings`) |
-| `signoff/` | the three signoff configurations, the locked limits and the pending list; the mode rows are the project's own, in `signoff/lsa10.toml` |
+| `signoff/` | the seven signoff configurations, the locked limits and the pending list; the mode rows are the project's own, in `signoff/lsa10.toml` |
 | `doc/` | design review, design notes and plots |
