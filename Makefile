@@ -35,7 +35,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/devices.tcl layout/extblock.py
 	@mkdir -p $(@D)/$*
 	rm -f $@
 	cd $(@D)/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1

@@ -185,7 +185,7 @@ Other targets: `make layout` draws every leaf into `build/layout/`, `make rules`
 |---|---|
 | `cells/xschem/` | the seven leaf cells; `lsa10_rnet.sch` and `lsa10_trim.sch` are written by `lsa10_rnet.py` and `lsa10_trim.py` |
 | `cells/spice/` | the hand-written levels `lsa10_amp` and `lsa10` |
-| `layout/` | the Magic script of each drawn leaf, their shared paint procedures, the EXTBlock step and the script of the pictures |
+| `layout/` | the Magic script of each drawn leaf, their shared paint and device procedures, the EXTBlock step and the script of the pictures |
 | `benches/` | the ngspice testbenches, their shared bench models (`fixture.inc`) and the mode states (`modes.inc`, `gain21.inc`, `standby.inc`) |
 | `rtl/` | lsa10_ctrl and its clock gate in SystemVerilog, its d_cosim wrapper and its make targets (`ctrl.mk`) |
 | `tests/rtl/` | lsa10_ctrl's self-checking Icarus testbench |
