@@ -524,19 +524,20 @@ above is taken in the state after wake-up: en high, gain 10, trim code +0 (befor
 - **Gain 21** (tap21 and cmo high, tap10 and cmb low) covers 0 to 28.6 mV across the shunt for
   light loads. The Kelvin taps move the amplifier's inputs along the network, and Cm1b leaves the
   loop so that the bandwidth holds at half the feedback factor.
-- **Trim** sinks a binary-weighted current from n1 or n1d, which moves the input-referred offset
-  by about 0.06 mV a step at tt (0.05 mV to 0.075 mV over the corners, the table below), from
-  -63 to +63. After a change of code the output needed up to 9.6 µs (ss_hot) to come within
-  0.6 mV, in transients of the front end with the extracted amplifier and the schematic DAC run
-  outside the benches (design notes), so lsa10_ctrl raises ready 30 µs after a trim load.
-- **Power-down** (en low) cuts every bias current, turns the output PMOS off and holds out at vss.
-  lsa10_ctrl raises ready 5 µs after en rises at code +0, and 30 µs after it at any other code.
+- **Trim** puts m·vref/64 between the gates of a nulling pair in stage 1, at 1/33 of the input
+  pair, which moves the input-referred offset by about 0.054 mV a step (the table below), from
+  -63 to +63. The step is a ratio of resistors times vref over a ratio of matched devices, so it
+  holds over process, supply and temperature. At full code it moves by up to 0.44 µV/°C for each
+  millivolt trimmed between 27 °C and -40 °C (ss), because the nulling pair compresses at 98 mV
+  (design notes). A change of code settles within 0.31 µs, and lsa10_ctrl raises ready 2 µs after
+  a trim load.
+- **Power-down** (en low) cuts every bias current, turns the output PMOS off, opens the foot of the
+  trim string and holds out at vss. lsa10_ctrl raises ready 5 µs after en rises.
 
 lsa10_ctrl changes one control a clock, so the taps switch make-before-break and Cm1b's switches
 break-before-make, and holds ready low from one clock before the first change until the output
 has settled. The figures below are from the mode testbenches at the five corners, on the same
-circuits as the table above; the trim DAC and Cm1b's switches are schematics, as are the network
-and the bias.
+circuits as the table above, with every analog leaf extracted.
 
 .. modes: written by make datasheet, do not edit by hand
 
@@ -733,16 +734,18 @@ range must be discarded.
 Layout
 ------
 
-lsa10_amp is drawn by a Magic script with the kit's device generators and measures 217 µm by
-91 µm. The Miller capacitors are stacked on the left with their bottom plates on out, and the
-transistor rows are on the right, from the output PMOS at the bottom to the input pair in common
-centroid at the top. Every NMOS row has its own substrate tie strip, and every PMOS row its own
-n-well and ties. The bias block, the network, the trim DAC and Cm1b's switches are not drawn,
-and every extracted figure above has them as schematics.
+Every analog leaf is drawn by a Magic script with the kit's device generators, and every extracted
+figure above runs on all five extracted leaves. lsa10_amp measures 219 µm by 91 µm. Its Miller
+capacitors are stacked on the left with their bottom plates on out, and the transistor rows are
+on the right, from the output PMOS at the bottom to the input pair in common centroid at the top
+with the nulling pair beside it. Every NMOS row has its own substrate tie strip, and every PMOS
+row its own n-well and ties. lsa10_rnet (125 µm by 43 µm) interleaves both strings in common
+centroid, lsa10_trim measures 206 µm by 74 µm, lsa10_bias 63 µm by 25 µm and lsa10_cmsw 85 µm
+by 35 µm. The lsa10 level above them is not drawn yet.
 
 .. figure:: lsa10_amp_layout.png
 
-   lsa10_amp, 217 µm by 91 µm (``make layout``, picture by ``make layout-plot``).
+   lsa10_amp, 219 µm by 91 µm (``make layout``, picture by ``make layout-plot``).
 
 How the figures are made
 ------------------------

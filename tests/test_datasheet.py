@@ -130,7 +130,7 @@ MODE_VALUES = {
              "ff_hot": (1.2, 1.0)},
 }
 MODE_ROWS_SAME = ("phase_margin21", "gain_margin21", "settling21", "standby", "standby_out", "mode_change",
-                  "ready_error", "trim_range", "trim_step", "cb_switches", "kelvin_switches")
+                  "ready_error", "trim_range", "trim_step", "trim_settle", "cb_switches", "kelvin_switches")
 
 
 def mode_values_lines():
