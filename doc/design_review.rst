@@ -270,8 +270,10 @@ Findings of the measurements of the drawn amplifier
 ---------------------------------------------------
 
 The cases are the review's figures on the drawn amplifier before the modes; the fixes and the
-covering runs are on the present circuit, with the amplifier extracted and the network, bias,
-trim DAC and Cm1b's switches as schematics, from ``make results`` unless a row names another run.
+covering runs are on the circuit of the modes, with the amplifier extracted and the network, bias,
+first trim DAC and Cm1b's switches as schematics, from ``make results`` of that revision unless a
+row names another run. The first trim DAC has since been replaced (E7, E8), and the tables that
+follow give the present figures.
 
 .. list-table::
    :header-rows: 1
@@ -339,8 +341,9 @@ trim DAC and Cm1b's switches as schematics, from ``make results`` unless a row n
 Findings of the review of the plan for the modes
 ------------------------------------------------
 
-The figures of the fixes are from ``make results`` (amplifier extracted; network, bias, trim DAC
-and Cm1b's switches schematic) and, for the crossings, from ``make crossings`` (extracted).
+The figures of the fixes are from ``make results`` of the revision that built the modes (amplifier
+extracted; network, bias, first trim DAC and Cm1b's switches schematic) and, for the crossings,
+from ``make crossings`` (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -412,14 +415,14 @@ signoff/lsa10.toml`` unless a row names another run.
      - The string DAC and the nulling pair replace the current DAC; the tree drives only the
        nulling pair's gates. lsa10_ctrl waits SETTLE_CYCLES after a trim load and WAKE_CYCLES
        after any wake-up.
-     - Covered. trim_settle (0 to +63, +63 to +31, +31 to +32): @TRIM_SETTLE@; wake at codes
-       0, +63 and -63: @WAKE@; cosim loads +63 and then -63: @READY@ at a rising edge of ready.
+     - Covered. trim_settle (0 to +63, +63 to +31, +31 to +32): at most 0.306 µs (ss_hot), against the 2 µs settle count; wake at codes
+       0, +63 and -63: at most 0.734 µs (ss_cold), against 5 µs; cosim loads +63 and then -63: at most 7.0e-7 mV at a rising edge of ready.
    * - E8
      - The first trim's full scale moves with temperature and process, because I/gm1 does:
        2.4 µV/°C per mV trimmed.
      - drift after trim
      - The trim is (tp - tn)/33, a ratio of resistors times vref over a ratio of matched devices.
-     - Run, design target missed at the cold corners. trim_drift: @DRIFT@. The design notes give
+     - Run, design target missed at the cold corners. trim_drift: 0.442 (ss_cold), 0.288 (ff_cold), 0.261 (ss_hot) and 0.174 (ff_hot) µV/°C per mV for +63, against 0.3. The design notes give
        three attempts, and the target stays in ``signoff/pending``.
    * - E9
      - The current DAC added no noise; the nulling pair does, and the noise row had 0.4 nV/√Hz of
@@ -427,15 +430,18 @@ signoff/lsa10.toml`` unless a row names another run.
      - can break the noise row
      - k = 1/33 with the whole of vref tapped: the half span with k = 2/33 took the noise to
        25.07 nV/√Hz at ss_hot (design notes, "The nulling pair's ratio and span").
-     - Covered. noise at codes 0, +63 and -63 at every corner: @NOISE@.
+     - Covered. noise at codes 0, +63 and -63 at every corner: at most 24.81 nV/√Hz (ss_hot, code 0), 24.78 and 24.79 at +63 and -63.
    * - E10
      - Gain 21 at idle is the weak point, with 9 % of bandwidth room at ss_hot and sf_hot; the
        nulling pair and the drawn leaves must not take it.
      - can break bandwidth21
-     - The nulling pair adds about 10 fF to n1; the leaves are drawn compactly.
-     - Covered. bandwidth21 at every corner: @BW21@; at the sf_hot crossing (lsa10_crossings is
-       gain 10 only) not rerun. gain21 @GAIN21@. The loop-gain target at idle stays in
-       ``signoff/pending``.
+     - None beyond keeping the nulling pair small (1/33 of the main pair) and the leaves' wiring
+       short.
+     - Covered. bandwidth21 at every corner: at least 1.626 MHz (ss_hot, idle), and 1.614 MHz at
+       the sf_hot crossing (``signoff sim crossings/lsa10.toml ac21 --corner sf_hot``), against
+       1.638 MHz and 1.642 MHz before. gain21 at least 20.965 V/V (ss_hot). The loop-gain target at idle stays in
+       ``signoff/pending``, and the 55° phase-margin target at gain 21 is now missed by 0.14°
+       (54.86°, ff_cold, pre-charge state, 28.6 mV) and listed there too.
 
 Findings of the review of the plan for the nulling-pair trim and the drawn leaves
 --------------------------------------------------------------------------------
@@ -460,7 +466,7 @@ Findings of the review of the plan for the nulling-pair trim and the drawn leave
      - Run. ``make nulling-pair`` (``model/nulling_pair.txt``, lsa10_stage1 alone): at 97.5 mV the
        current over its linear value is 0.924, 0.952 and 0.977 at ss for -40 °C, 27 °C and
        125 °C; at 49.5 mV 1.009 to 1.029 everywhere. trim_drift at the four corners away from
-       27 °C: @DRIFT@. noise at codes 0 and ±63: @NOISE@.
+       27 °C: 0.442 (ss_cold), 0.288 (ff_cold), 0.261 (ss_hot) and 0.174 (ff_hot) µV/°C per mV for +63, against 0.3. noise at codes 0 and ±63: at most 24.81 nV/√Hz (ss_hot, code 0), 24.78 and 24.79 at +63 and -63.
    * - T2
      - Wiring in series with R1 is invisible to a capacitance-only extraction; a 60 µm Metal1
        feed adds about 22 Ω (0.88 % at gain 21) with every check passing.
@@ -477,5 +483,5 @@ Findings of the review of the plan for the nulling-pair trim and the drawn leave
      - Accepted in part: the leaf rows stay as function rows of the extracted leaves, the
        drawings' parasitics are judged by the front end's rows with every leaf extracted, and
        rnet_ratio carries a layout fault that LVS passes (one R1 segment drawn 1 % long).
-     - Covered. Each leaf's configuration gives SIGNOFF PASS: @LEAVES@. The rnet_r1_long fault
+     - Covered. Each leaf's configuration gives SIGNOFF PASS: rnet_ratio at most 0.027 % (ff_hot, gain 10), bias_copy 0.949 to 1.121, trim_dnl at most 0.036 LSB (ff_hot), cmsw_ron at most 1754 Ω (cmo, ss_cold). The rnet_r1_long fault
        reads about 1 % at gain 21 and fails rnet_ratio; its LVS passes.

@@ -30,6 +30,16 @@ lsa10 is the low-side current-sense front end of the load-current monitor in a b
 | cmb, cmo, cmbp | input | vdd logic | Cm1b's top plate to n1, to out, to the n1 replica |
 | trim6 ... trim0 | input | vdd logic | trim code, sign in trim6, magnitude in trim5 ... trim0 |
 
+| Cell | Drawn | Ports |
+|---|---|---|
+| lsa10_amp | `layout/lsa10_amp.tcl` | inp inn out vbp vbn vdd vss n1 n1d en tp tn |
+| lsa10_rnet | `layout/lsa10_rnet.tcl` | sensep sensen vref out inp inn vss tap21 tap10 |
+| lsa10_bias | `layout/lsa10_bias.tcl` | ibias vbp vbn vdd vss en |
+| lsa10_trim | `layout/lsa10_trim.tcl` | vref tp tn vdd vss en trim6 ... trim0 |
+| lsa10_cmsw | `layout/lsa10_cmsw.tcl` | n1 out vbp cmb cmo cmbp vdd vss |
+
+lsa10 itself is the hand-written level `cells/spice/lsa10.spice` over these five cells. tp and tn carry the trim from lsa10_trim to the nulling pair inside lsa10_amp's first stage, and n1 joins lsa10_amp to Cm1b's switches.
+
 The mode inputs come from lsa10_ctrl, never from a bench source in the product. Every testbench of the specification's rows drives them to the state after wake-up (en high, gain 10, trim code 0) through `benches/modes.inc`.
 
 The network gives out = vref + G (sensep - sensen). Each side is one string of 22 identical 2 µm x 19 µm segments. With the amplifier's inputs on pb and nb, R1 is two segments and R2 twenty, which is gain 10 with the same 5 kΩ and 50 kΩ as a single pair of resistors. On pa and na, R1 is one segment and R2 twenty-one, which is gain 21. The four NMOS switches are Kelvin taps: they carry only the pair's gate current, so their resistance adds no gain error. Stage 1 is a PMOS pair with its n-wells on vdd and an NMOS mirror load. Stage 2 is a non-inverting NMOS pair with a PMOS mirror load, and its output n2 drives the output PMOS. The output NMOS is driven straight from n1, which makes it both the feedforward stage and the push-pull partner of the PMOS.
