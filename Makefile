@@ -166,10 +166,10 @@ results: netlists layout ctrl-cosim
 	signoff sim signoff/lsa10_cmsw.toml cmsw --schematic --out $(RESULTS)/schematic-cmsw > $(RESULTS)/schematic-cmsw.log 2>&1
 	$(PYTHON) -m lsa10.results README.md \
 	  --limits lsa10=signoff/lsa10.limits.toml lsa10_amp=signoff/lsa10_amp.limits.toml lsa10_crossings=signoff/lsa10_crossings.limits.toml \
-	    $(LEAF_CONFIGS:%=%=signoff/%.limits.toml) targets=signoff/lsa10.toml rnet_targets=signoff/lsa10_rnet.toml \
+	    $(foreach config,$(LEAF_CONFIGS),$(config)=signoff/$(config).limits.toml) targets=signoff/lsa10.toml rnet_targets=signoff/lsa10_rnet.toml \
 	  --extracted lsa10=$(RESULTS)/lsa10/spec/values.csv lsa10_amp=$(RESULTS)/lsa10_amp/spec/values.csv \
 	    lsa10_crossings=$(RESULTS)/lsa10_crossings/spec/values.csv targets=$(RESULTS)/lsa10/spec/values.csv \
-	    $(LEAF_CONFIGS:%=%=$(RESULTS)/%/spec/values.csv) rnet_targets=$(RESULTS)/lsa10_rnet/spec/values.csv \
+	    $(foreach config,$(LEAF_CONFIGS),$(config)=$(RESULTS)/$(config)/spec/values.csv) rnet_targets=$(RESULTS)/lsa10_rnet/spec/values.csv \
 	  --schematic $(RESULT_BENCHES:%=lsa10=$(RESULTS)/schematic-%/spec/values.csv) \
 	    $(RESULT_BENCHES:%=targets=$(RESULTS)/schematic-%/spec/values.csv) \
 	    lsa10_amp=$(RESULTS)/schematic-amp_loop/spec/values.csv lsa10_crossings=$(RESULTS)/schematic-crossings/spec/values.csv \

@@ -181,12 +181,14 @@ Minimum and maximum are taken over the five corners and typical is the tt corner
 with the shunt at 0 mV (idle) unless a row says 60 mV. Offsets are referred to the input and are
 before trim. The source column says which circuit the figure comes from:
 
-- extracted: transistor-level runs in which lsa10_amp is the netlist that Magic extracts from its
-  layout (capacitance only), between the schematic bias block and network.
-- schematic: the same testbench with lsa10_amp as its hand-written level over the three xschem
-  leaves.
+- extracted: transistor-level runs in which every analog leaf (lsa10_amp, lsa10_rnet, lsa10_bias,
+  lsa10_trim and lsa10_cmsw) is the netlist that Magic extracts from its layout (capacitance only).
+- schematic: the same testbench with every leaf as its xschem netlist, and lsa10_amp as its
+  hand-written level over the three stage leaves.
 - model: ``lsa10/model.py``, the small-signal equations of the amplifier and network, with
-  parameters read from block runs on the extracted amplifier at the same corner.
+  parameters read from block runs on the extracted leaves at the same corner. The committed
+  records of ``make spread`` and ``make noise-spectrum`` were taken before the leaves around the
+  amplifier were drawn.
 
 The gain drift is (G(125 °C) - G(-40 °C)) / (G × 165 °C) for the ss pair and for the ff pair of
 corners, with G the mean of the two gains. The offset drift is the offset difference over the same
@@ -208,48 +210,48 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
      - Run
    * - Gain
      - 5 mV to 60 mV slope, every corner
-     - 9.9928
-     - 9.9955
-     - 9.9968
+     - 9.9927
+     - 9.9954
+     - 9.9967
      - V/V
      - extracted
      - signoff run, make results
    * - Gain error
      - against 10 V/V, every corner
-     - -0.0719
-     - -0.0451
-     - -0.0324
+     - -0.0734
+     - -0.0462
+     - -0.0332
      - %
      - extracted
      - signoff run, make results
    * - Gain drift
      - ss and ff pairs, -40 °C to 125 °C
-     - -1.8
+     - -1.83
      -
-     - -0.491
+     - -0.479
      - ppm/°C
      - extracted
      - signoff run, make results
    * - Offset
      - input-referred, every corner
-     - -0.0551
-     - -0.0216
-     - -0.0124
+     - -0.0736
+     - -0.0244
+     - -0.0143
      - mV
      - extracted
      - signoff run, make results
    * - Offset drift
      - ss and ff pairs, -40 °C to 125 °C
-     - -0.216
+     - -0.318
      -
-     - -0.195
+     - -0.219
      - µV/°C
      - extracted
      - signoff run, make results
    * - Offset sigma
      - 40 transistor samples at tt
      -
-     - 0.505
+     - 0.405
      -
      - mV
      - extracted
@@ -257,7 +259,7 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
    * - Offset sigma
      - 40 transistor samples at tt
      -
-     - 0.379
+     - 0.44
      -
      - mV
      - schematic
@@ -273,13 +275,13 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
    * - Gain sigma
      - 40 transistor samples at tt
      -
-     - 0.0175
+     - 0.0138
      -
      - V/V
      - extracted
      - signoff run, 40 samples, make results
    * - Gain sigma
-     - 1000 model samples at tt
+     - 1000 model samples at tt, disagrees with the transistors, whose figure stands
      -
      - 0.0175
      -
@@ -304,39 +306,39 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
      - make model-record
    * - Bandwidth, idle
      - -3 dB, 5 pF load, every corner
-     - 2.42
-     - 3.83
-     - 5.72
+     - 2.4
+     - 3.79
+     - 5.66
      - MHz
      - extracted
      - signoff run, make results
    * - Bandwidth, 60 mV
      - -3 dB, 5 pF load, every corner
      - 3.34
-     - 4.75
-     - 6.44
+     - 4.73
+     - 6.41
      - MHz
      - extracted
      - signoff run, make results
    * - Bandwidth, idle
      - -3 dB, 5 pF load, every corner
-     - 2.47
-     - 3.84
-     - 5.71
+     - 2.42
+     - 3.77
+     - 5.6
      - MHz
      - model
      - model bench in signoff run, make results
    * - Bandwidth, 60 mV
      - -3 dB, 5 pF load, every corner
-     - 3.33
-     - 4.7
-     - 6.38
+     - 3.29
+     - 4.64
+     - 6.3
      - MHz
      - model
      - model bench in signoff run, make results
    * - Phase margin, idle
      - every corner
-     - 59.4
+     - 59.3
      - 63.1
      - 66.1
      - deg
@@ -344,64 +346,64 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
      - signoff run, make results
    * - Phase margin, 60 mV
      - every corner
-     - 56.1
-     - 59.4
-     - 61.9
+     - 55.9
+     - 59.1
+     - 61.8
      - deg
      - extracted
      - signoff run, make results
    * - Gain margin, idle
      - every corner
-     - 12.6
-     - 14.2
-     - 15.7
+     - 12.5
+     - 14.1
+     - 15.6
      - dB
      - extracted
      - signoff run, make results
    * - Gain margin, 60 mV
      - every corner
-     - 12.1
-     - 13.2
-     - 14.2
+     - 11.9
+     - 13.1
+     - 14
      - dB
      - extracted
      - signoff run, make results
    * - Settling, rising
      - 0.6 V output step to ±0.6 mV, every corner
-     - 0.442
-     - 0.528
-     - 0.598
+     - 0.441
+     - 0.526
+     - 0.556
      - µs
      - extracted
      - signoff run, make results
    * - Settling, falling
      - 0.6 V output step to ±0.6 mV, every corner
-     - 0.443
-     - 0.485
-     - 0.628
+     - 0.446
+     - 0.488
+     - 0.629
      - µs
      - extracted
      - signoff run, make results
    * - Overload recovery from vdd
      - back to 30 mV after 5 µs clipped, to ±0.6 mV, every corner
-     - 0.478
-     - 1.13
-     - 2.4
+     - 0.481
+     - 0.661
+     - 0.666
      - µs
      - extracted
      - signoff sim datasheet/lsa10.toml, make datasheet
    * - Overload recovery from ground
      - back to 30 mV after 5 µs clipped, to ±0.6 mV, every corner
-     - 0.532
-     - 0.636
-     - 0.669
+     - 0.522
+     - 0.621
+     - 0.641
      - µs
      - extracted
      - signoff sim datasheet/lsa10.toml, make datasheet
    * - Supply current
      - idle, tt, bench bias current included
      -
-     - 202
+     - 207
      -
      - µA
      - extracted
@@ -409,36 +411,37 @@ corners, with G the mean of the two gains. The offset drift is the offset differ
    * - Power
      - idle, tt, bench bias current included
      -
-     - 0.243
+     - 0.249
      -
      - mW
      - extracted
      - signoff run, make results
    * - PSRR
      - 100 kHz, input-referred, every corner
-     - 65.2
-     - 70.4
-     - 74
+     - 65.1
+     - 70.1
+     - 73.6
      - dB
      - extracted
      - signoff run, make results
    * - Input noise
      - 100 kHz, network included, every corner
-     - 16.6
-     - 20
-     - 24.6
+     - 16.8
+     - 20.1
+     - 24.8
      - nV/√Hz
      - extracted
      - signoff run, make results
    * - Input noise
      - 100 kHz, network included, every corner
-     - 16.7
-     - 20
-     - 24.8
+     - 16.8
+     - 20.2
+     - 25
      - nV/√Hz
      - model
      - model bench in signoff run, make results
 
+- The model's gain sigma (0.0175 V/V) disagrees with the 40 transistor samples (0.0138 V/V), so the transistor figure is the one to use.
 - Noise spectrum at tt (make noise-spectrum): model within 10 % of the transistors at 8 of 8 points (worst -3 % at 1e+07 Hz).
 - Noise spectrum at ss_hot (make noise-spectrum): model within 10 % of the transistors at 8 of 8 points (worst -4 % at 3e+06 Hz).
 
@@ -478,35 +481,35 @@ The last two columns are the lowest nominal error less 3 sigma and the highest p
      - With 3 sigma, min (%)
      - With 3 sigma, max (%)
    * - 5
-     - -1.07
-     - -0.444
-     - -0.268
-     - 28.8
-     - -29.9
-     - 28.5
+     - -1.43
+     - -0.499
+     - -0.308
+     - 24.3
+     - -25.8
+     - 24
    * - 10
-     - -0.596
-     - -0.254
-     - -0.159
-     - 14.4
-     - -15
-     - 14.2
+     - -0.782
+     - -0.282
+     - -0.18
+     - 12.2
+     - -12.9
+     - 12
    * - 30
-     - -0.223
-     - -0.118
-     - -0.0839
-     - 4.83
-     - -5.05
-     - 4.74
+     - -0.285
+     - -0.128
+     - -0.0915
+     - 4.07
+     - -4.36
+     - 3.98
    * - 60
-     - -0.145
-     - -0.0811
-     - -0.0631
-     - 2.46
-     - -2.6
-     - 2.39
+     - -0.166
+     - -0.0866
+     - -0.0675
+     - 2.07
+     - -2.23
+     - 2
 
-Nominal errors are from the dc testbench at every corner (extracted, signoff run, make results), with the gain sigma 0.0175 V/V and the offset sigma 0.48 mV. The sigma is the model's, from 1000 samples at tt (make spread), which agrees with the 40 transistor samples.
+Nominal errors are from the dc testbench at every corner (extracted, signoff run, make results), with the gain sigma 0.0138 V/V and the offset sigma 0.405 mV. The model's spread at tt disagrees with the 40 transistor samples, so the sigma is the transistors' (signoff run, make results).
 
 .. end of total error
 
@@ -555,98 +558,106 @@ circuits as the table above, with every analog leaf extracted.
      - Run
    * - Gain, gain 21
      - 2.5 mV to 28.6 mV slope, every corner
-     - 20.966
+     - 20.965
      - 20.979
-     - 20.985
+     - 20.984
      - V/V
      - extracted
      - signoff run, make results
    * - Closed-loop bandwidth, gain 21
      - 5 pF load, idle and 28.6 mV, every corner
-     - 1.64
-     - 2.69 / 3.71
-     - 5.02
+     - 1.63
+     - 2.66 / 3.72
+     - 5.03
      - MHz
      - extracted
      - signoff run, make results
    * - Phase margin, gain 21
      - idle and 28.6 mV, gain 21 and pre-charge, every corner
-     - 55.3
-     - 66.3 / 58.2 / 66 / 57.8
-     - 70
+     - 54.9
+     - 66.3 / 57.9 / 66 / 57.5
+     - 70.1
      - °
      - extracted
      - signoff run, make results
    * - Gain margin, gain 21
      - idle and 28.6 mV, gain 21 and pre-charge, every corner
-     - 15.5
-     - 18.6 / 16.9 / 18.7 / 17
-     - 20.5
+     - 15.2
+     - 18.4 / 16.6 / 18.5 / 16.6
+     - 20.3
      - dB
      - extracted
      - signoff run, make results
    * - Settling time, gain 21
      - 0.6 V step to 0.1 %, both edges, every corner
-     - 0.478
-     - 0.653 / 0.604
-     - 0.787
+     - 0.481
+     - 0.652 / 0.607
+     - 0.723
      - µs
      - extracted
      - signoff run, make results
    * - Standby supply current
      - en low, the front end's own current, every corner
-     - 0.000829
-     - 0.0118
-     - 1.05
+     - 0.0011
+     - 0.0138
+     - 1.22
      - µA
      - extracted
      - signoff run, make results
    * - Output in standby
      - en low, every corner
-     - 0.000143
-     - 0.000143
+     - 0.000526
+     - 0.000526
      - 0.276
      - mV
      - extracted
      - signoff run, make results
    * - Wake-up time
-     - en rising to 0.1 %, code +0, idle and 60 mV, every corner
-     - 0.622
-     - 1.06 / 1.69
-     - 2.56
+     - en rising to 0.1 %, codes 0, +63 and -63, idle and 60 mV, every corner
+     - 0.518
+     - 0.616 / 0.704 / 0.623 / 0.702 / 0.553 / 0.7
+     - 0.823
      - µs
      - extracted
      - signoff run, make results
    * - Output error after a gain change
      - 2 µs after the last step, at 20 mV and from 50 mV, every corner
-     - 3.21e-06
-     - 9.42e-06 / 0.00146 / 7.56e-05 / 0.0006 / 3.42e-05
-     - 0.0813
+     - 5.21e-08
+     - 1.19e-05 / 0.00108 / 3.29e-06 / 0.000439 / 2.64e-07
+     - 0.0288
      - mV
      - extracted
      - signoff run, make results
    * - Output error at ready
      - |out - final| at each rise of ready, lsa10_ctrl driving, every corner
-     - 2.03e-06
-     - 0.0225 / 0.0149 / 0.00457 / 1.55e-05 / 0.0157
-     - 0.211
+     - 1.61e-08
+     - 2.65e-07 / 7.01e-07 / 9.58e-08 / 1.62e-07 / 7.01e-08
+     - 1.24e-06
      - mV
      - extracted
      - signoff run, make results
    * - Trim range
      - +63 and -63 from +0, the smaller, input-referred, every corner
-     - 2.96
-     - 3.6
-     - 4.55
+     - 3.03
+     - 3.15
+     - 3.24
      - mV
      - extracted
      - signoff run, make results
    * - Trim step
      - largest between adjacent signed codes, input-referred, every corner
-     - 0.0488
-     - 0.0589
-     - 0.0741
+     - 0.0537
+     - 0.0541
+     - 0.0546
      - mV
+     - extracted
+     - signoff run, make results
+   * - Trim settling time
+     - to 0.6 mV after 0 to +63, +63 to +31 and +31 to +32 at 20 mV, every corner
+     - 0.0353
+     - 0.238 / 0.219 / 0.0529
+     - 0.314
+     - µs
      - extracted
      - signoff run, make results
    * - Cm1b switch resistance

@@ -228,7 +228,8 @@ def read_transistor_runs(runs, corners, rows):
     power_corners = rows["power"].get("corners", names)
     power = runs.figures("power", power_corners, "run.log", {"power_mw": 1}, strict=False)
     psrr = runs.figures("psrr", names, "run.log", {"psrr_db": 1}, strict=False)
-    noise = runs.figures("noise", names, "run.log", {"en_nv": 1}, strict=False)
+    # codes 0, +63 and -63 in that order; the datasheet quotes code 0, before trim
+    noise = runs.figures("noise", names, "run.log", {"en_nv": 3}, strict=False)
     model = runs.figures("model", names, "command.log",
                          {name: 2 for name in MODEL_FIGURES} | {"model_en_nv": 1}, strict=False)
 

@@ -52,8 +52,13 @@ def figures_text(pairs):
     return "".join(f"{name} = {value:.6g}\n" for name, value in pairs)
 
 
-def ngspice_log(name, value):
-    return f"Circuit: * run\nNo. of Data Rows : 41\nsupply_gain         =  3.35e-03\n{name} = {value:.10e}\n"
+def ngspice_log(name, *values):
+    lines = "".join(f"{name} = {value:.10e}\n" for value in values)
+    return f"Circuit: * run\nNo. of Data Rows : 41\nsupply_gain         =  3.35e-03\n{lines}"
+
+
+# noise at trim codes 0, +63 and -63: the datasheet must quote code 0, neither the least nor the most
+NOISE_CODES = (0.0, 0.3, -0.2)
 
 
 def build_runs(root):
@@ -88,7 +93,8 @@ def build_runs(root):
             [pair for value in found["settle"] for pair in (("settle_us", value), ("settled", 1))]))
 
         write(spec / "psrr" / corner / "run.log", ngspice_log("psrr_db", found["psrr"]))
-        write(spec / "noise" / corner / "run.log", ngspice_log("en_nv", found["noise"]))
+        write(spec / "noise" / corner / "run.log",
+              ngspice_log("en_nv", *(found["noise"] + step for step in NOISE_CODES)))
 
         command = ["Note: block runs"]
         for index in range(2):
@@ -101,7 +107,7 @@ def build_runs(root):
               figures_text([("recover_us", value) for value in found["recover"]]))
 
         values += [f"gain,{corner},{gain},V/V,schematic", f"psrr,{corner},{found['psrr']},dB,schematic",
-                   f"noise,{corner},{found['noise']},nV/rtHz,schematic"]
+                   *(f"noise,{corner},{found['noise'] + step},nV/rtHz,schematic" for step in NOISE_CODES)]
         for row, key in (("bandwidth", "bw"), ("phase_margin", "pm"), ("gain_margin", "gm"),
                          ("settling", "settle"), ("model_bandwidth", "bw_error")):
             values += [f"{row},{corner},{value},,schematic" for value in found[key]]
@@ -258,6 +264,8 @@ def test_datasheet_known_answers(tree):
     assert row_named(text, "Offset sigma", "extracted")[3] == "0.3"
     assert row_named(text, "Offset sigma", "schematic")[3] == "0.5"
     assert row_named(text, "Noise gain", "model")[3] == "11"
+    # code 0 at every corner: 16.6 (ff_cold), 19.9 (tt), 24.4 (ss_hot)
+    assert row_named(text, "Input noise", "extracted")[2:5] == ["16.6", "19.9", "24.4"]
     assert row_named(text, "Input resistance at sensep", "model")[3] == "55"
     assert "disagrees" not in text
 

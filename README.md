@@ -82,37 +82,44 @@ The table below is written by `make results` from the `spec/values.csv` files of
 | Row | Conditions | Limit | Schematic, worst | Extracted, worst | Extracted, typical | Met |
 |---|---|---|---|---|---|---|
 | gain | 5 mV to 60 mV slope, every corner | at least 9.9 and at most 10.1 V/V | 9.993 (ss_hot) | 9.993 (ss_hot) | 9.995 | yes |
-| bandwidth | 5 pF load, idle and 60 mV, every corner | at least 1.5 MHz | 2.369 (ss_hot) | 2.419 (ss_hot) | 3.832 / 4.747 | yes |
-| bandwidth (lsa10_crossings) | sf, 1.08 V, 125 °C, idle and 60 mV | at least 1.5 MHz | 2.513 (sf_hot) | 2.559 (sf_hot) | not run | yes |
-| phase_margin | idle and 60 mV, every corner | at least 50 deg | 58.04 (ff_cold) | 56.12 (ff_cold) | 63.12 / 59.35 | yes |
-| gain_margin | idle and 60 mV, every corner | at least 10 dB | 13.09 (ff_cold) | 12.1 (ff_cold) | 14.21 / 13.24 | yes |
-| amp_phase_margin (lsa10_amp) | drawn amplifier alone, idle and 60 mV, every corner | at least 50 deg | 58.04 (ff_cold) | 56.12 (ff_cold) | 63.12 / 59.35 | yes |
-| settling | 0.6 V step to 0.1 %, both edges, every corner | at most 1.5 us | 0.5694 (ff_hot) | 0.6279 (ss_hot) | 0.5276 / 0.4852 | yes |
-| offset_sigma | 40 mismatch samples, typical | at most 1.5 mV | 0.3789 (tt, sigma of 40 samples) | 0.5047 (tt, sigma of 40 samples) | 0.5047 | yes |
+| bandwidth | 5 pF load, idle and 60 mV, every corner | at least 1.5 MHz | 2.343 (ss_hot) | 2.399 (ss_hot) | 3.793 / 4.73 | yes |
+| bandwidth (lsa10_crossings) | sf, 1.08 V, 125 °C, idle and 60 mV | at least 1.5 MHz | 2.469 (sf_hot) | 2.522 (sf_hot) | not run | yes |
+| phase_margin | idle and 60 mV, every corner | at least 50 deg | 58.19 (ff_cold) | 55.88 (ff_cold) | 63.06 / 59.15 | yes |
+| gain_margin | idle and 60 mV, every corner | at least 10 dB | 13.21 (ff_cold) | 11.91 (ff_cold) | 14.1 / 13.06 | yes |
+| amp_phase_margin (lsa10_amp) | drawn amplifier alone, idle and 60 mV, every corner | at least 50 deg | 58.19 (ff_cold) | 56.27 (ff_cold) | 63.37 / 59.49 | yes |
+| settling | 0.6 V step to 0.1 %, both edges, every corner | at most 1.5 us | 0.5353 (ff_hot) | 0.6289 (ss_hot) | 0.5256 / 0.4884 | yes |
+| offset_sigma | 40 mismatch samples, typical | at most 1.5 mV | 0.4401 (tt, sigma of 40 samples) | 0.4053 (tt, sigma of 40 samples) | 0.4053 | yes |
 | mismatch_yield | 40 mismatch samples, ss at -40 °C and 125 °C | at least 0.975 | 1 (ss_cold, mean of 40 samples) | 1 (ss_cold, mean of 40 samples) | not run | yes |
-| power | typical, 1.2 V, 27 °C | at most 0.8 mW | 0.2429 (tt) | 0.2429 (tt) | 0.2429 | yes |
-| sense_typical | start-up, then the 3 A step, typical | at least 9.9 and at most 10.1 V/V | 9.994 (tt) | 9.994 (tt) | 9.995 / 9.994 | yes |
-| sense | start-up, then the 3 A step, every corner | at least 9.9 and at most 10.1 V/V | 9.989 (ss_hot) | 9.989 (ss_hot) | 9.995 / 9.994 | yes |
-| model_bandwidth | model against transistors, idle and 60 mV, every corner | at most 15 % | 2.093 (ff_hot) | 2.781 (ff_hot) | 0.3171 / 1.048 | yes |
-| model_predicted_bandwidth (targets) | the model's own bandwidth, idle and 60 mV, every corner | at least 2 MHz | 2.403 (ss_hot) | 2.466 (ss_hot) | 3.844 / 4.697 | yes |
-| psrr | 100 kHz, input-referred, every corner (stretch) | at least 45 dB | 65.33 (ss_hot) | 65.2 (ss_hot) | 70.37 | yes (stretch) |
-| noise | 100 kHz, network included, every corner (stretch) | at most 25 nV/rtHz | 24.58 (ss_hot) | 24.59 (ss_hot) | 19.95 | yes (stretch) |
-| gain21 (targets) | gain 21, 2.5 mV to 28.6 mV slope, every corner | at least 20.79 and at most 21.21 V/V | 20.97 (ss_hot) | 20.97 (ss_hot) | 20.98 | yes |
-| bandwidth21 (targets) | gain 21, idle and 28.6 mV, every corner | at least 1.5 MHz | 1.632 (ss_hot) | 1.638 (ss_hot) | 2.685 / 3.712 | yes |
-| phase_margin21 (targets) | gain 21 and pre-charge, idle and 28.6 mV, every corner | at least 50 deg | 56.98 (ff_cold) | 55.26 (ff_cold) | 66.32 / 58.24 / 66.05 / 57.83 | yes |
-| gain_margin21 (targets) | gain 21 and pre-charge, idle and 28.6 mV, every corner | at least 10 dB | 16.43 (ff_cold) | 15.54 (ff_cold) | 18.64 / 16.92 / 18.73 / 16.99 | yes |
-| settling21 (targets) | gain 21, 0.6 V step, both edges, every corner | at most 1.5 us | 0.7532 (ff_hot) | 0.7867 (ff_hot) | 0.653 / 0.6044 | yes |
-| trim_range (targets) | smaller of the two signs, input-referred, every corner | at least 2 mV | 2.957 (ff_cold) | 2.957 (ff_cold) | 3.596 | yes |
-| trim_step (targets) | largest step of the signed code, every corner | at most 0.1 mV | 0.0741 (ss_hot) | 0.07409 (ss_hot) | 0.05887 | yes |
+| power | typical, 1.2 V, 27 °C | at most 0.8 mW | 0.249 (tt) | 0.2489 (tt) | 0.2489 | yes |
+| sense_typical | start-up, then the 3 A step, typical | at least 9.9 and at most 10.1 V/V | 9.994 (tt) | 9.994 (tt) | 9.994 | yes |
+| sense | start-up, then the 3 A step, every corner | at least 9.9 and at most 10.1 V/V | 9.988 (ss_hot) | 9.988 (ss_hot) | 9.994 | yes |
+| model_bandwidth | model against transistors, idle and 60 mV, every corner | at most 15 % | 1.761 (ff_cold) | 1.976 (ss_cold) | 0.6033 / 1.925 | yes |
+| model_predicted_bandwidth (targets) | the model's own bandwidth, idle and 60 mV, every corner | at least 2 MHz | 2.372 (ss_hot) | 2.42 (ss_hot) | 3.771 / 4.639 | yes |
+| psrr | 100 kHz, input-referred, every corner (stretch) | at least 45 dB | 65.22 (ss_hot) | 65.06 (ss_hot) | 70.07 | yes (stretch) |
+| noise | 100 kHz, network included, every corner (stretch) | at most 25 nV/rtHz | 24.8 (ss_hot) | 24.81 (ss_hot) | 20.13 / 20.11 / 20.11 | yes (stretch) |
+| gain21 (targets) | gain 21, 2.5 mV to 28.6 mV slope, every corner | at least 20.79 and at most 21.21 V/V | 20.96 (ss_hot) | 20.96 (ss_hot) | 20.98 | yes |
+| bandwidth21 (targets) | gain 21, idle and 28.6 mV, every corner | at least 1.5 MHz | 1.608 (ss_hot) | 1.626 (ss_hot) | 2.664 / 3.72 | yes |
+| phase_margin21 (targets) | gain 21 and pre-charge, idle and 28.6 mV, every corner | at least 50 deg | 57.22 (ff_cold) | 54.86 (ff_cold) | 66.31 / 57.92 / 66.01 / 57.5 | yes |
+| gain_margin21 (targets) | gain 21 and pre-charge, idle and 28.6 mV, every corner | at least 10 dB | 16.57 (ff_cold) | 15.17 (ff_cold) | 18.41 / 16.56 / 18.5 / 16.63 | yes |
+| settling21 (targets) | gain 21, 0.6 V step, both edges, every corner | at most 1.5 us | 0.6664 (ff_hot) | 0.723 (ff_hot) | 0.6517 / 0.6073 | yes |
+| trim_range (targets) | smaller of the two signs, input-referred, every corner | at least 2 mV | 3.026 (ss_cold) | 3.026 (ss_cold) | 3.15 | yes |
+| trim_step (targets) | largest step of the signed code, every corner | at most 0.1 mV | 0.05462 (ff_hot) | 0.0546 (ff_hot) | 0.05412 | yes |
 | trim_nonmono (targets) | steps against the code's direction, every corner | at most 0 | 0 (tt) | 0 (tt) | 0 | yes |
+| trim_settle (targets) | 0 to +63, +63 to +31, +31 to +32 at 20 mV, every corner | at most 2 us | 0.3027 (ss_hot) | 0.3142 (ss_hot) | 0.2378 / 0.2188 / 0.05292 | yes |
+| trim_drift (targets) | +63 and -63 between 27 °C and the corner, four corners (design target) | at most 0.3 uV/C/mV | 0.4418 (ss_cold) | 0.4424 (ss_cold) | not run | no |
+| trim_dnl (lsa10_trim) | drawn string DAC alone, tp - tn over -63 to +63, every corner | at most 0.5 LSB | 0.03648 (ff_hot) | 0.03642 (ff_hot) | 0.00256 | yes |
 | cb_switches (targets) | cmb, cmo and cmbp over n1's and out's range, every corner | at most 3000 Ohm | 1754 (ss_cold) | 1754 (ss_cold) | 148.4 / 104.1 / 121.3 | yes |
+| cmsw_ron (lsa10_cmsw) | drawn Cm1b switches alone, at their operating voltages, every corner | at most 3000 ohm | 1754 (ss_cold) | 1754 (ss_cold) | 148.4 / 104.1 / 121.3 | yes |
 | kelvin_switches (targets) | the four taps over their gain's shunt range, every corner | at most 200 Ohm | 108.5 (ss_hot) | 108.5 (ss_hot) | 69.65 / 65.42 | yes |
-| standby_typical (targets) | en low, the front end's own current, typical | at most 0.1 uA | 0.01231 (tt) | 0.01176 (tt) | 0.01176 | yes |
-| standby (targets) | en low, the front end's own current, every corner | at most 2 uA | 1.049 (ff_hot) | 1.047 (ff_hot) | 0.01176 | yes |
-| standby_out (targets) | en low, every corner | at most 1 mV | 0.2769 (ff_hot) | 0.2761 (ff_hot) | 0.0001429 | yes |
-| wake (targets) | en rising, idle and 60 mV, every corner | at most 5 us | 2.509 (ss_hot) | 2.558 (ss_hot) | 1.062 / 1.693 | yes |
-| mode_change (targets) | gain changes at 20 mV and from 50 mV, every corner | at most 0.6 mV | 0.07187 (ss_hot) | 0.08132 (ss_hot) | 9.42e-06 / 0.001459 / 7.555e-05 / 0.0005996 / 3.423e-05 | yes |
-| ready_error (targets) | lsa10_ctrl through d_cosim, each rising edge of ready, every corner | at most 0.6 mV | 0.2103 (ff_hot) | 0.2105 (ff_hot) | 0.02246 / 0.01492 / 0.004571 / 1.554e-05 / 0.0157 | yes |
+| rnet_ratio (lsa10_rnet) | drawn network alone, each side at both gains, every corner | at most 0.05 % | 0.02758 (ff_hot) | 0.02742 (ff_hot) | 0.001043 / 0.0006139 / 0.0006139 | yes |
+| rnet_feed (rnet_targets) | sense pin to R1 on the drawn geometry, both sides | at most 1 ohm | not run | 0.3679 (tt) | 0.3679 | yes |
+| bias_copy (lsa10_bias) | drawn bias block alone, PMOS and NMOS copies, every corner | at least 0.85 and at most 1.15 A/A | 0.9494 (ss_cold) | 0.9486 (ss_cold) | 1.043 / 0.9989 | yes |
+| standby_typical (targets) | en low, the front end's own current, typical | at most 0.1 uA | 0.01442 (tt) | 0.01381 (tt) | 0.01381 | yes |
+| standby (targets) | en low, the front end's own current, every corner | at most 2 uA | 1.224 (ff_hot) | 1.22 (ff_hot) | 0.01381 | yes |
+| standby_out (targets) | en low, every corner | at most 1 mV | 0.2774 (ff_hot) | 0.2756 (ff_hot) | 0.0005256 | yes |
+| wake (targets) | en rising, idle and 60 mV, codes 0, +63 and -63, every corner | at most 5 us | 0.7079 (ss_cold) | 0.8229 (ss_hot) | 0.616 / 0.7035 / 0.6231 / 0.7025 / 0.5528 / 0.7003 | yes |
+| mode_change (targets) | gain changes at 20 mV and from 50 mV, every corner | at most 0.6 mV | 0.02114 (ss_hot) | 0.02881 (ss_hot) | 1.189e-05 / 0.00108 / 3.288e-06 / 0.0004389 / 2.641e-07 | yes |
+| ready_error (targets) | lsa10_ctrl through d_cosim, each rising edge of ready, every corner | at most 0.6 mV | 7.634e-08 (ff_cold) | 1.244e-06 (ss_hot) | 2.648e-07 / 7.009e-07 / 9.584e-08 / 1.621e-07 / 7.011e-08 | yes |
 | cosim_failures (targets) | lsa10_ctrl through d_cosim, every corner | at most 0 | 0 (tt) | 0 (tt) | 0 | yes |
 | ctrl_failures (targets) | lsa10_ctrl's testbench in Icarus | at most 0 | 0 (tt) | 0 (tt) | 0 | yes |
 <!-- end of results -->
