@@ -612,9 +612,10 @@ gain-10 Kelvin switch at ss_hot (108.5 Ω).
 Design targets at gain 21
 -------------------------
 
-The worst over the five corners (``make results``, extracted amplifier, loop21 and ac21 at idle
-and 28.6 mV, loop21 also in the pre-charge state) and over the nine crossings (``make
-crossings``, extracted):
+The worst over the five corners (``make results``, every leaf extracted, loop21 and ac21 at idle
+and 28.6 mV, loop21 also in the pre-charge state) and at the crossings (``make crossings`` with
+only the amplifier extracted, before the other leaves were drawn, and ``signoff sim
+crossings/lsa10.toml ac21 --corner sf_hot`` with every leaf extracted for the bandwidth):
 
 .. list-table::
    :header-rows: 1
@@ -624,27 +625,27 @@ crossings``, extracted):
      - Crossings, worst
      - Met
    * - phase margin at least 55°
-     - 55.26°, ff_cold 28.6 mV, pre-charge
+     - 54.86°, ff_cold 28.6 mV, pre-charge (55.26° before the leaves were drawn)
      - 56.05°, ss_cold_bcs
-     - yes
+     - no, by 0.14° (``signoff/pending``)
    * - gain margin at least 12 dB
-     - 15.54 dB, ff_cold 28.6 mV
+     - 15.17 dB, ff_cold 28.6 mV
      - 15.57 dB, ss_cold_bcs
      - yes
    * - loop gain at 10 Hz at idle at least 40 dB
-     - 36.8 dB, ss_hot
+     - 36.3 dB, ss_hot
      - 33.7 dB, sf_hot
      - no (see "Gain 21 at idle")
    * - incremental gain at idle within 1 % of 21
-     - 20.70 V/V (-1.43 %), ss_hot
+     - 20.68 V/V (-1.50 %), ss_hot
      - 20.58 V/V (-2.0 %), sf_hot
      - no (see "Gain 21 at idle")
    * - closed-loop bandwidth at least 1.5 MHz (a row)
-     - 1.638 MHz, ss_hot idle
-     - 1.642 MHz, sf_hot idle
+     - 1.626 MHz, ss_hot idle
+     - 1.614 MHz, sf_hot idle
      - yes
    * - power at most 0.4 mW at tt
-     - 0.243 mW
+     - 0.249 mW
      - not run
      - yes
 
