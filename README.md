@@ -126,7 +126,7 @@ The table below is written by `make results` from the `spec/values.csv` files of
 
 The model rows are judged by the model bench (below). model_bandwidth compares the model's closed-loop bandwidth with the whole front end's ac run at the same corner, and model_predicted_bandwidth holds the model's own figure to the 2 MHz design target. The second row is the project's own, kept in `signoff/lsa10.toml`, and the planted bias fault is caught on it.
 
-Open items, misses included, are listed in `signoff/pending`, which CI prints. The crossing runs outside the locked corners (`make crossings`, kept in `crossings/results.txt`) run dc, loop and ac at nine more corners on both netlists. The first cut's miss there (1.26 MHz at sf, 125 °C and 1.08 V) is now a locked row of `signoff/lsa10_crossings.toml`.
+Open items, misses included, are listed in `signoff/pending`, which CI prints. The crossing runs outside the locked corners (`make crossings`, kept in `crossings/results.txt`) run dc, loop, ac, ac21 and loop21 at nine more corners on both netlists. The committed record was taken before the network, the bias, the trim and Cm1b's switches were drawn and has not been rerun since; with every leaf extracted, ac and ac21 at the sf_hot crossing give 2.52 MHz and 1.61 MHz (`signoff sim crossings/lsa10.toml`). The first cut's miss there (1.26 MHz at sf, 125 °C and 1.08 V) is now a locked row of `signoff/lsa10_crossings.toml`.
 
 ## Model
 
@@ -180,7 +180,7 @@ The tests:
 make test
 ```
 
-Other targets: `make layout` draws every leaf into `build/layout/`, `make rules` measures our own layout rules on each, `make nulling-pair` runs lsa10_stage1 alone with tp - tn swept over the trim's span (`model/nulling_pair.txt`), `make sizing` sizes the Miller capacitors on the typical operating point and splits Cm1 for gain 21, `make ctrl-sim` runs lsa10_ctrl's testbench, `make ctrl-synth` synthesises it and runs the testbench on the netlist, `make ctrl-cosim` compiles it for d_cosim, `make crossings` reruns the crossing corners into `crossings/results.txt`, `make results` rewrites the table of results above from fresh runs (about 25 minutes on 8 cores, most of it the trim bench at the slow corners), `make model-record`, `make spread` and `make noise-spectrum` rerun the model's records, `make offset-fingers` compares the offset spread of multi-finger and split-finger schematics and the extracted amplifier (`model/offset_fingers.toml`), and `make datasheet` rewrites the datasheet's tables and plots after `make results`.
+Other targets: `make layout` draws every leaf into `build/layout/`, `make rules` measures our own layout rules on each, `make nulling-pair` runs lsa10_stage1 alone with tp - tn swept over the trim's span (`model/nulling_pair.txt`), `make sizing` sizes the Miller capacitors on the typical operating point and splits Cm1 for gain 21, `make ctrl-sim` runs lsa10_ctrl's testbench, `make ctrl-synth` synthesises it and runs the testbench on the netlist, `make ctrl-cosim` compiles it for d_cosim, `make crossings` reruns the crossing corners into `crossings/results.txt`, `make results` rewrites the table of results above from fresh runs (15 minutes on 8 cores), `make model-record`, `make spread` and `make noise-spectrum` rerun the model's records, `make offset-fingers` compares the offset spread of multi-finger and split-finger schematics and the extracted amplifier (`model/offset_fingers.toml`), and `make datasheet` rewrites the datasheet's tables and plots after `make results`.
 
 `make test` builds the netlists and the layouts first, because the rule-script tests read the drawn cells. CI (`.ci/run`) builds the netlists from the xschem sources, the layouts from their scripts and lsa10_ctrl's netlist and d_cosim model from its RTL, runs `make test` and `make rules`, then `signoff run` on every configuration in `signoff/` (the front end, the crossing case and the five drawn leaves), and prints `signoff/pending`.
 
