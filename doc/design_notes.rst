@@ -798,3 +798,8 @@ Testbench slips of the trim
 - The dc testbench printed the bias copy from device currents (``@n.xbias.xmb1...``), which the
   extracted lsa10_bias renumbers. The copy is now the locked bias_copy row of lsa10_bias's own
   configuration, and the dc testbench no longer prints it.
+- With every leaf extracted, the mode, cosim and wake testbenches took up to 2.5 minutes a corner
+  alone (mode at ss_hot) and up to 9 minutes in a full run, because their 2 ns and 5 ns print steps
+  capped ngspice's time step. They and trim_settle now take 20 ns, which cut mode at ss_hot to
+  37 s with its figure unchanged to 2 %. The settling figures are read on the simulator's own
+  points, so they come out slightly longer (wake 0.82 µs against 0.73 µs at ss_hot).
