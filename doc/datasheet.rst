@@ -532,8 +532,8 @@ above is taken in the state after wake-up: en high, gain 10, trim code +0 (befor
   -63 to +63. The step is a ratio of resistors times vref over a ratio of matched devices, so it
   holds over process, supply and temperature. At full code it moves by up to 0.44 µV/°C for each
   millivolt trimmed between 27 °C and -40 °C (ss), because the nulling pair compresses at 98 mV
-  (design notes). A change of code settles within 0.31 µs, and lsa10_ctrl raises ready 2 µs after
-  a trim load.
+  (trim_drift, extracted, make results; design notes). A change of code settles within 0.31 µs
+  (the table below), and lsa10_ctrl raises ready 2 µs after a trim load.
 - **Power-down** (en low) cuts every bias current, turns the output PMOS off, opens the foot of the
   trim string and holds out at vss. lsa10_ctrl raises ready 5 µs after en rises.
 

@@ -673,9 +673,11 @@ Fix: a nulling pair in stage 1 (MA0 to MA2, at 1/33 of the main pair and its tai
 lengths) takes the trim as a voltage, and lsa10_trim makes that voltage from vref with a string of
 128 rppd segments, a six-level NMOS tree and a sign cross. The trim is then (tp - tn)/33 at the
 input, a ratio of resistors times vref over a ratio of matched devices. The tree drives only the
-nulling pair's gates, so a code change settles within 0.30 µs at ss_hot (trim_settle), and
+nulling pair's gates, so a code change settles within 0.31 µs at ss_hot (trim_settle, every
+leaf extracted, ``make results``), and
 lsa10_ctrl is back to SETTLE_CYCLES for a trim load and WAKE_CYCLES for any wake-up. The wake-up
-itself fell from 2.56 µs to 0.73 µs at ss_hot (wake, code 0), which confirms that the current
+itself fell from 2.56 µs to 0.73 µs at ss_hot (wake at code 0, ``signoff run
+signoff/lsa10.toml`` with every leaf extracted, before the print steps changed), which confirms that the current
 DAC's gate area on vbn or its floating stacks were what slowed it ("Trim DAC and the wake-up
 time").
 
@@ -690,8 +692,9 @@ current into n1 over gm1 against its linear value (tp - tn)/33. At 97.5 mV it is
 0.977 at ss for -40 °C, 27 °C and 125 °C, and 0.939 to 0.983 at tt. At 49.5 mV it stays between
 1.009 and 1.029 at every process corner and temperature.
 
-Both ends were run in the front end (schematic leaves, extracted amplifier for the first, scratch
-copies of the netlists for the second):
+Both ends were run in the front end with ``signoff sim --schematic`` (every leaf schematic, the
+second in a scratch copy of the netlists); the trim_dnl figures of the first are from
+``signoff run signoff/lsa10_trim.toml`` (extracted):
 
 .. list-table::
    :header-rows: 1
@@ -724,7 +727,8 @@ Cause: at the whole span the nulling pair compresses by 5 % at 27 °C and by 8 %
 because its gm/Id rises as it cools and its linear range shrinks. Hot corners are within the
 target; cold ones are not.
 
-Attempts, each on the schematic leaves:
+Attempts, each from ``signoff sim --schematic`` of trim_drift (the first agrees with the
+extracted run of ``make results`` to 0.001):
 
 1. As built (k = 1/33, L = 1.5 µm): 0.442 (ss_cold), 0.287 (ff_cold), 0.261 (ss_hot), 0.174
    (ff_hot) µV/°C per mV for +63, and within 0.01 of these for -63.
@@ -742,7 +746,8 @@ density no longer tracks gm1.
 Capacitance-only nets of the extracted rppd
 -------------------------------------------
 
-With the leaves drawn, the dc testbench took 30 s at tt against 2 s on the schematic, and every
+With the leaves drawn, the dc testbench took 30 s at tt (``signoff sim``, extracted) against 2 s
+on the schematic, and every
 operating point went through gmin stepping. Magic extracts each rppd body as a net of its own that
 carries only capacitors (46 in lsa10_rnet, 132 in lsa10_trim, 5 in lsa10_bias), so the dc matrix
 is singular. Fix: ``rshunt=1e12`` in the configurations' ngspice options, which holds every node
@@ -762,7 +767,9 @@ amount, about 18 µV at the input at gain 10, which the loop treats as offset, n
 Fix: the testbench drives each string's far end from 0.1 V to 0.7 V with its sense end at 0 V
 and takes R2/R1 from the changes of the tap voltage, as the gain row takes its slope. Driving the
 sense end instead leaves only 1/(G + 1) of the change across R1 and reads the gate current's
-slope about G times larger than the gain sees it. Worst figure 0.027 % (ff_hot, gain 10, extracted).
+slope about G times larger than the gain sees it. Worst figure 0.027 % (ff_hot, gain 10,
+extracted, ``signoff run signoff/lsa10_rnet.toml``); the one-point figures above are from
+``signoff sim`` of the first testbench.
 
 Layout rule slips in the leaves
 -------------------------------

@@ -48,7 +48,7 @@ The network gives out = vref + G (sensep - sensen). Each side is one string of 2
 
 At gain 21 the feedback factor halves (1/22), so with the same Miller capacitor the loop crossover and the bandwidth halve too. Cm1 is therefore split: Cm1a (1.85 pF) stays in lsa10_amp, and Cm1b (1.75 pF, in lsa10_cmsw) joins it on n1 at gain 10 and leaves the loop at gain 21. Out of the loop, Cm1b is held with both plates on out by a transmission gate (cmo), so it carries no charge and cannot pull its top plate below ground when out falls. Before it rejoins, its top plate is charged to a replica of n1's voltage (cmbp), one finger of the stage-1 mirror as a diode on 2.8 µA from vbp. The top plate is never tied to n1d, whose current the mirror copies, inverted, into n1. `make sizing` chooses Cm1a as the largest capacitor whose numerical loop at tt and β = 1/22 keeps 2.55 MHz of closed-loop bandwidth (`sizing/nmcf_split.toml`), a target set so that the transistors keep at least 1.6 MHz at ss_hot and 55° of phase margin at gain 21 (1.638 MHz and 55.26° in `make results`, extracted amplifier; design notes, "Cm1a and Cm1b").
 
-The offset is trimmed by a nulling pair in stage 1: a second PMOS pair with its own tail from vbp, at 1/33 of the main pair's width and tail current at the same lengths, with its drains on n1 and n1d beside the main pair's. Both pairs run at one current density, so the nulling pair's gm is gm1/33 over process, supply and temperature, and a voltage tp - tn on its gates acts as an input offset of (tp - tn)/33. lsa10_trim makes tp - tn from vref: a string of 128 equal rppd segments from vref to a foot switch, a six-level NMOS tree that picks one of 64 taps at m·vref/64 above the foot (trim5 ... trim0), and a sign cross (trim6) that puts the tap on tp and the foot on tn or the reverse. The input-referred step is 1.1·vref/(64·33), about 52 µV at gain 10 and the same number of codes at gain 21, and the range is ±63 steps, about ±3.2 mV. The trim moves only with vref and with the nulling pair's linearity, and it settles within a few hundred nanoseconds, because the tree drives only the nulling pair's gates. With en low, vbp is pulled to vdd and the bench current to vss, which cuts every tail, the nulling pair and the replica, the trim string's foot switch opens so that it draws nothing from vref, n2 is pulled to vdd so that the output PMOS is off, and out is held at vss.
+The offset is trimmed by a nulling pair in stage 1: a second PMOS pair with its own tail from vbp, at 1/33 of the main pair's width and tail current at the same lengths, with its drains on n1 and n1d beside the main pair's. Both pairs run at one current density, so the nulling pair's gm is gm1/33 over process, supply and temperature, and a voltage tp - tn on its gates acts as an input offset of (tp - tn)/33. lsa10_trim makes tp - tn from vref: a string of 128 equal rppd segments from vref to a foot switch, a six-level NMOS tree that picks one of 64 taps at m·vref/64 above the foot (trim5 ... trim0), and a sign cross (trim6) that puts the tap on tp and the foot on tn or the reverse. The designed input-referred step is (1 + R1/R2)·vref/(64·33), about 52 µV at gain 10, over ±63 steps; the extracted runs of the results table give at most 0.055 mV a step and at least 3.03 mV of range. The trim moves only with vref and with the nulling pair's linearity, and it settles within 0.31 µs (trim_settle in the results table), because the tree drives only the nulling pair's gates. With en low, vbp is pulled to vdd and the bench current to vss, which cuts every tail, the nulling pair and the replica, the trim string's foot switch opens so that it draws nothing from vref, n2 is pulled to vdd so that the output PMOS is off, and out is held at vss.
 
 lsa10_ctrl sequences the modes on the power-management chip's clock (1 MHz to 20 MHz). It synchronises en_req, g21_req and trim_load with two flip-flops each and changes one analog control per clock, so the taps switch make-before-break and Cm1b's switches break-before-make. ready falls one clock before a control moves, and rises once every control has been steady for SETTLE_CYCLES after a gain change or a trim load, and for WAKE_CYCLES after en rises. A request that arrives during a sequence is served after it, in order of arrival, except a falling en_req, which drops en and ready on the next clock and then returns the other controls to their reset state. With en low, the clock is gated everywhere but the en_req synchroniser, which is 2 of the 43 flip-flops. Its counts are parameters; the defaults below are for 20 MHz.
 
@@ -152,7 +152,7 @@ lsa10_amp (`layout/lsa10_amp.tcl`, 219 µm by 91 µm) Cm1a and Cm2 are stacked o
 
 ![lsa10_amp layout](doc/lsa10_amp_layout.png)
 
-lsa10_rnet (125 µm by 43 µm) draws both strings in one row of 46 columns: the inp-side segments in the odd columns and the inn-side ones in the even columns, the R1 segments in the middle and each R2 symmetric about its own R1, so that a linear gradient cancels in each ratio, with a dummy at each end. Every junction between segments is the same Metal1 strap, the strings' straps run on opposite sides of the heads so that they never cross, and the sense pins sit on R1's own heads. The feed from each sense pin to R1 is 0.37 Ω by our own rule (rnet_feed, at most 1 Ω). The Kelvin switches sit below the array under their taps, with one substrate tie strip.
+lsa10_rnet (125 µm by 43 µm) draws both strings in one row of 46 columns: the inp-side segments in the odd columns and the inn-side ones in the even columns, the R1 segments in the middle and each R2 symmetric about its own R1, so that a linear gradient cancels in each ratio, with a dummy at each end. Every junction between segments is the same Metal1 strap, the strings' straps run on opposite sides of the heads so that they never cross, and the sense pins sit on R1's own heads. The feed from each sense pin to R1 is 0.37 Ω by our own rule on the drawn geometry (rnet_feed in `signoff run signoff/lsa10_rnet.toml`, at most 1 Ω). The Kelvin switches sit below the array under their taps, with one substrate tie strip.
 
 ![lsa10_rnet layout](doc/lsa10_rnet_layout.png)
 
