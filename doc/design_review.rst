@@ -474,7 +474,7 @@ Findings of the review of the plan for the nulling-pair trim and the drawn leave
      - The sense pins sit on R1's own heads. ``lsa10/layout_rules.py --feed`` solves the pin's
        metal as a resistor mesh up to R1's head with the kit's high-end sheet and cut values, in
        a command bench of ``signoff/lsa10_rnet.toml`` under a project row of at most 1 Ω.
-     - Covered. rnet_feed: 0.368 Ω on both sides. The planted fault with the sensep feed drawn
+     - Covered. rnet_feed in ``signoff run signoff/lsa10_rnet.toml``: 0.368 Ω on both sides. The planted fault with the sensep feed drawn
        as 0.3 µm Metal1 reads 2.45 Ω and fails the row.
    * - T3
      - The locked rows of lsa10_bias, lsa10_trim and lsa10_cmsw are dc figures set by device
@@ -483,5 +483,5 @@ Findings of the review of the plan for the nulling-pair trim and the drawn leave
      - Accepted in part: the leaf rows stay as function rows of the extracted leaves, the
        drawings' parasitics are judged by the front end's rows with every leaf extracted, and
        rnet_ratio carries a layout fault that LVS passes (one R1 segment drawn 1 % long).
-     - Covered. Each leaf's configuration gives SIGNOFF PASS: rnet_ratio at most 0.027 % (ff_hot, gain 10), bias_copy 0.949 to 1.121, trim_dnl at most 0.036 LSB (ff_hot), cmsw_ron at most 1754 Ω (cmo, ss_cold). The rnet_r1_long fault
+     - Covered. Each leaf's configuration gives SIGNOFF PASS in CI (``signoff run``, extracted): rnet_ratio at most 0.027 % (ff_hot, gain 10), bias_copy 0.949 to 1.121, trim_dnl at most 0.036 LSB (ff_hot), cmsw_ron at most 1754 Ω (cmo, ss_cold). The rnet_r1_long fault
        reads about 1 % at gain 21 and fails rnet_ratio; its LVS passes.
